@@ -70,7 +70,7 @@ set wr_vecnames
 save v(clk) v(d) v(ratio) v(i1p) v(i1n) v(xm.i2p) v(xm.i2n) v(vdd)
 * trelease + nclk*tclk
 tran 1n 28.5u
-rusage trantime
+rusage trantime tranpoints
 let v1 = v(i1p) - v(i1n)
 let v2 = v(xm.i2p) - v(xm.i2n)
 let clk = v(clk)

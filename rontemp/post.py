@@ -36,14 +36,17 @@ def bitstream(time, clock, decision, supply, first_edge_after, count):
     return edges, bits
 
 
-def transient_seconds(log_path):
-    """Transient analysis time printed by ngspice's rusage."""
+def run_statistics(log_path):
+    """Transient CPU seconds and timepoints (accepted and rejected) printed by ngspice's rusage."""
     try:
         text = open(log_path).read()
-    except OSError:
-        return None
-    found = re.findall(r"Transient analysis time(?: \(seconds\))? = ([0-9.eE+-]+)", text)
-    return float(found[-1]) if found else None
+    except OSError as error:
+        raise MeasurementError(f"{log_path}: {error.strerror}") from error
+    seconds = re.findall(r"Transient analysis time(?: \(seconds\))? = ([0-9.eE+-]+)", text)
+    points = re.findall(r"Transient timepoints = ([0-9]+)", text)
+    if not seconds or not points:
+        raise MeasurementError(f"{log_path} lacks the transient time or timepoints of rusage")
+    return float(seconds[-1]), int(points[-1])
 
 
 def print_figure(name, value):
@@ -75,18 +78,22 @@ def modulator(directory):
 
     print_figure("density", measured)
     print_figure("density_error_pct", dens.error_pct_fs(measured, held))
-    print_figure("v1_rms_v", float(np.sqrt(np.mean(v1 ** 2))))
-    print_figure("v2_rms_v", float(np.sqrt(np.mean(v2 ** 2))))
+    swings(time, waves, edges[0], edges[-1])
     print_figure("v1_peak_v", float(np.max(np.abs(v1))))
     print_figure("v2_peak_v", float(np.max(np.abs(v2))))
     print_cpu(directory, time)
 
 
 def print_cpu(directory, time):
-    seconds = transient_seconds(os.path.join(directory, "run.log"))
-    if seconds is None:
-        raise MeasurementError("run.log has no transient analysis time")
-    print_figure("cpu_s_per_clock", seconds / (time[-1] / CLOCK_PERIOD))
+    seconds, points = run_statistics(os.path.join(directory, "run.log"))
+    clocks = time[-1] / CLOCK_PERIOD
+    print_figure("cpu_s_per_clock", seconds / clocks)
+    print_figure("timepoints_per_clock", points / clocks)
+
+
+def swings(time, waves, start, stop):
+    for name in ("v1", "v2"):
+        print_figure(f"{name}_rms_v", wave.window_rms(time, wave.column(waves, name), start, stop))
 
 
 # WHOLE CIRCUIT
@@ -165,9 +172,6 @@ def system(directory):
     ratio = (current_ptat - current_ctat) / (current_ptat + current_ctat)
     measured = dens.density(bits)
 
-    inside = (time >= start) & (time <= stop)
-    v1 = wave.column(waves, "v1")[inside]
-    v2 = wave.column(waves, "v2")[inside]
     print_figure("density", measured)
     print_figure("frontend_ratio", ratio)
     print_figure("conversion_error_pct", dens.error_pct_fs(measured, ratio))
@@ -178,8 +182,9 @@ def system(directory):
     print_figure("cal_cycles", (done - release) / CLOCK_PERIOD)
     print_figure("setup_margin_ns", setup_margin(time, clock, wave.column(waves, "q"), wave.column(waves, "qb"),
                                                  supply, edges) * 1e9)
-    print_figure("v1_rms_v", float(np.sqrt(np.mean(v1 ** 2))))
-    print_figure("v2_rms_v", float(np.sqrt(np.mean(v2 ** 2))))
+    swings(time, waves, start, stop)
+    inside = (time >= start) & (time <= stop)
+    print_figure("converting_points_per_clock", np.count_nonzero(inside) / WINDOW_CLOCKS)
     print_cpu(directory, time)
 
 
@@ -240,6 +245,9 @@ def calibration(directory):
     print_figure("trim_code", code)
     print_figure("integrator_gain", gain)
     print_figure("gain_error_pct", abs(gain / GAIN_TARGET - 1) * 100)
+    # Not simulated at the nominal code: the calibrated gain is scaled by the trim table.
+    print("estimate: gain_error_before_pct scales the calibrated gain by the capacitance ratio of the "
+          "nominal code to the found code, from the trim table")
     print_figure("gain_error_before_pct", abs(gain_before / GAIN_TARGET - 1) * 100)
     print_figure("v1_per_unit_v", alpha)
     print_figure("v2_per_unit_v", beta)

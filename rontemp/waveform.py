@@ -61,3 +61,15 @@ def window_mean(time, values, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     level = np.interp(grid, time, values)
     return np.trapezoid(level, grid) / (stop - start)
+
+
+def window_rms(time, values, start, stop):
+    """Root-mean-square over [start, stop] of a piecewise-linear waveform, weighted by time."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError("rms window outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, values)
+    first, second = level[:-1], level[1:]
+    square = (first * first + first * second + second * second) / 3.0
+    return float(np.sqrt(np.sum(square * np.diff(grid)) / (stop - start)))

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +7,7 @@ from rontemp import post
 from rontemp import trim
 from rontemp import waveform as wave
 
+CASES = Path(__file__).parent / "cases"
 PERIOD = post.CLOCK_PERIOD
 POINTS = 16
 VDD = 3.3
@@ -64,11 +67,16 @@ def write(path, name, rows):
         handle.write(" time " + " ".join(COLUMNS) + "\n")
         for row in rows:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    (path / "run.log").write_text("Transient analysis time (seconds) = 10.0\n")
+    (path / "run.log").write_text("Transient analysis time = 10.0\n\nTransient timepoints = 52000\n")
 
 
 def figures(text):
-    return {name: float(value) for name, _, value in (line.partition(" = ") for line in text.splitlines())}
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found
 
 
 def test_rising_edges_interpolate():
@@ -97,6 +105,8 @@ def test_system_known_answers(tmp_path, capsys):
     assert found["trim_code"] == 19
     assert found["cal_cycles"] == pytest.approx(67.0, abs=0.1)
     assert found["setup_margin_ns"] == pytest.approx(62.5 - 20.0, abs=PERIOD / POINTS * 1e9 + 0.1)
+    assert found["converting_points_per_clock"] == pytest.approx(16.0, abs=0.1)
+    assert found["timepoints_per_clock"] == pytest.approx(100.0, rel=0.01)
 
 
 def test_system_sign_of_the_ratio_matters(tmp_path, capsys):
@@ -140,8 +150,8 @@ def test_gain_before_calibration_follows_the_code(tmp_path, capsys):
     write(tmp_path, "calibration", rows)
     post.calibration(tmp_path)
     found = figures(capsys.readouterr().out)
-    expected = abs(trim.capacitance(24) / trim.capacitance(trim.NOMINAL_CODE) - 1) * 100
-    assert found["gain_error_before_pct"] == pytest.approx(expected, rel=0.05)
+    # code 24 against 16: (0.8426 + 24 * 0.01043) / (0.8426 + 16 * 0.01043) = 1.0827
+    assert found["gain_error_before_pct"] == pytest.approx(8.27, abs=0.3)
 
 
 def test_run_without_calibration_done_fails(tmp_path):
@@ -150,6 +160,15 @@ def test_run_without_calibration_done_fails(tmp_path):
     write(tmp_path, "calibration", rows)
     with pytest.raises(post.MeasurementError):
         post.calibration(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["system", "calibration"])
+def test_garbled_whole_circuit_record_fails(tmp_path, name):
+    text = (CASES / "garbled_whole_circuit.txt").read_text()
+    (tmp_path / f"{name}.txt").write_text(text)
+    (tmp_path / "run.log").write_text("Transient analysis time = 10.0\nTransient timepoints = 100\n")
+    with pytest.raises(wave.WaveformError):
+        getattr(post, name)(tmp_path)
 
 
 def test_system_record_with_a_missing_column_fails(tmp_path):
