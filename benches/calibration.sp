@@ -3,6 +3,9 @@ rontemp whole from a supply ramp through calibration, then the integrator gain c
 .include benches/rontemp_harness.spice
 
 .control
+* Keep the analog truncation-error tolerance of the modulator deck: with A
+* devices in the deck ngspice would otherwise lower trtol from 7 to 1.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(clk_pin) v(rst_pin) v(cal_done) v(xtop.clk) v(xtop.d) v(xtop.xmod.xcmp.q) v(xtop.xmod.xcmp.qb)
@@ -10,8 +13,29 @@ save v(clk_pin) v(rst_pin) v(cal_done) v(xtop.clk) v(xtop.d) v(xtop.xmod.xcmp.q)
 + v(xtop.i1p) v(xtop.i1n) v(xtop.xmod.i2p) v(xtop.xmod.i2n)
 + @n.xtop.xfe.xr1.nr1[ibody] @n.xtop.xfe.xr2.nr1[ibody]
 * trelease + 66 calibration clocks + 40 converting clocks for the gain check
-tran 1n 18.7u
-rusage trantime
+* The step is capped at 5 ns rather than the 1 ns output step: the start-up is
+* quiet for 11 us, and every clock edge is a breakpoint of the sources.
+* CPU and timepoints are read at the ends of the start-up, of the calibration
+* and of the settling after it.
+let t_release = trelease
+let t_calibrated = trelease + 64 * tclk
+let t_converting = trelease + 72 * tclk
+stop when time = $&t_release
+stop when time = $&t_calibrated
+stop when time = $&t_converting
+tran 1n 18.7u 0 5n
+echo "phase_mark release $&t_release"
+rusage accept rejected trantime
+resume
+echo "phase_mark calibrated $&t_calibrated"
+rusage accept rejected trantime
+resume
+echo "phase_mark converting $&t_converting"
+rusage accept rejected trantime
+resume
+echo "phase_mark end 18.7e-6"
+rusage accept rejected trantime
+
 let clkpin = v(clk_pin)
 let rstpin = v(rst_pin)
 let caldone = v(cal_done)

@@ -3,6 +3,8 @@
 .include spice/rontemp.spice
 .param tclk=62.5n tramp=2u tstartup=10u
 .param trelease={tramp+tstartup}
+.csparam tclk={tclk}
+.csparam trelease={trelease}
 
 * SUPPLIES
 * Ramps from zero, behind the package and supply-line resistance.
@@ -11,28 +13,45 @@ rsup vsup vdd 2
 vsupd vsupd 0 pwl(0 0 {tramp} {vdd_dig})
 rsupd vsupd vdd_dig 2
 
-* CLOCK AND RESET PINS
-* rst_n is held until vdd has been up for the start-up time. The clock starts
-* 16 clocks before the release: the front end's start-up does not use it, and
-* clocking the idle modulator through the start-up only costs simulation time.
-vclk clks 0 pulse(0 {vdd_dig} {trelease-16*tclk} 1n 1n {tclk/2-1n} {tclk})
+* CLOCK
+* One digital clock steps the logic and drives the clk pin through a 500 Ohm
+* driver with 1 ns edges. Its rising edges fall half a period after each whole
+* clock, so rst_n is released in a low phase. The clock is gated on 4 clocks
+* before the release, which load the retiming flip-flops with the logic's reset
+* state: the front end's start-up does not use the clock, and clocking the idle
+* modulator through the start-up costs about 6 s of CPU a clock.
+aclock_osc 0 lclk_free clock_osc
+.model clock_osc d_osc cntl_array=[0 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5 init_phase=0
++ rise_delay=1p fall_delay=1p
+vclk_en clk_ens 0 pwl(0 0 {trelease-3.75*tclk} 0 {trelease-3.75*tclk+1n} {vdd_dig})
+aclock_en [clk_ens] [lclk_en] bridge_in
+aclock_gate [lclk_free lclk_en] lclk clock_gate
+.model clock_gate d_and rise_delay=1p fall_delay=1p
+aclock_pin [lclk] [clks] bridge_out
 rclk clks clk_pin 500
+
+* RESET PIN
+* rst_n is held until vdd has been up for the start-up time
 vrst rsts 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd_dig})
 rrst rsts rst_pin 500
 
 * CALIBRATION LOGIC
-* The logic and its output drivers sit in the 1.2 V domain; each output reaches
-* the macro through about 2 kOhm of driver and wire with 1 ns edges.
-alogic_in [clk_pin rst_pin bit_d] [lclk lrst lbit] bridge_in
-* one threshold: an unknown band would give the logic two rising edges per clock
-.model bridge_in adc_bridge in_low={0.5*vdd_dig} in_high={0.5*vdd_dig} rise_delay=10p fall_delay=10p
+* The logic sits in the 1.2 V domain. Its outputs change 0.3 ns after the
+* clock, the clock to output of its flip-flops, and each reaches the macro
+* through about 2 kOhm of driver and wire with 1 ns edges.
+alogic_in [rst_pin bit_d] [lrst lbit] bridge_in
+* one threshold: an unknown band would give the logic two edges per crossing
+.model bridge_in adc_bridge in_low={0.5*vdd_dig} in_high={0.5*vdd_dig} rise_delay=50p fall_delay=50p
 alogic [lclk lrst lbit] [lrst_int lrun lrep_rst lrep_int lrep_conn lswap lcal_en
 + ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lcal_done ldout] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rontemp_cal.vvp"]
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rontemp_cal.vvp"] delay=0.3n
+
+* Only what the macro and the cal_done pin need is bridged. dout is the bit
+* gated by cal_done; the benches read the bit at the comparator instead.
 alogic_out [lrst_int lrun lrep_rst lrep_int lrep_conn lswap lcal_en
-+ ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lcal_done ldout]
++ ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lcal_done]
 + [drst_int drun drep_rst drep_int drep_conn dswap dcal_en
-+ dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 cal_done dout] bridge_out
++ dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 cal_done] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd_dig} out_undef={vdd_dig/2} t_rise=1n t_fall=1n
 rrst_int drst_int rst_int_d 2k
 rrun drun run_d 2k
@@ -46,9 +65,8 @@ rtrim3 dtrim3 trim3_d 2k
 rtrim2 dtrim2 trim2_d 2k
 rtrim1 dtrim1 trim1_d 2k
 rtrim0 dtrim0 trim0_d 2k
-* pins cal_done and dout into a pad-side load
+* cal_done pin into a pad-side load
 ccal_done cal_done 0 100f
-cdout dout 0 100f
 
 xtop vdd 0 vdd_dig clk_pin rst_int_d run_d rep_rst_d rep_int_d rep_conn_d swap_d
 + cal_en_d trim0_d trim1_d trim2_d trim3_d trim4_d bit_d rontemp

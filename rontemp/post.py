@@ -89,6 +89,50 @@ def print_cpu(directory, time):
     print_figure("cpu_s_per_clock", seconds / (time[-1] / CLOCK_PERIOD))
 
 
+# RUN COST BY PHASE
+PHASE_MARK = re.compile(r"phase_mark (\w+) (\S+)\s+Accepted timepoints = (\d+)\s+Rejected timepoints = (\d+)"
+                        r"\s+Transient analysis time(?: \(seconds\))? = (\S+)")
+
+
+def phase_marks(log_path):
+    """{mark: (time, accepted, rejected, seconds)} from the rusage lines the whole-circuit decks print at their stops."""
+    try:
+        text = open(log_path).read()
+    except OSError:
+        raise MeasurementError(f"{log_path} cannot be read") from None
+    marks = {"start": (0.0, 0, 0, 0.0)}
+    for name, at, accepted, rejected, seconds in PHASE_MARK.findall(text):
+        marks[name] = (float(at), int(accepted), int(rejected), float(seconds))
+    return marks
+
+
+def print_phase_cost(directory, main_phase):
+    """Timepoints and CPU a clock in the start-up, while calibrating and while converting.
+
+    The unprefixed timepoints_per_clock and cpu_s_per_clock are those of the bench's main phase.
+    """
+    marks = phase_marks(os.path.join(directory, "run.log"))
+    phases = {"startup": ("start", "release"), "calibrating": ("release", "calibrated"),
+              "converting": ("converting", "end")}
+    for phase, (first, last) in phases.items():
+        if first not in marks or last not in marks:
+            raise MeasurementError(f"run.log lacks the phase mark {first if first not in marks else last}")
+        start, stop = marks[first], marks[last]
+        clocks = (stop[0] - start[0]) / CLOCK_PERIOD
+        if clocks <= 0:
+            raise MeasurementError(f"the {phase} phase is empty")
+        accepted = (stop[1] - start[1]) / clocks
+        rejected = (stop[2] - start[2]) / clocks
+        seconds = (stop[3] - start[3]) / clocks
+        print_figure(f"{phase}_timepoints_per_clock", accepted)
+        print_figure(f"{phase}_rejected_per_clock", rejected)
+        print_figure(f"{phase}_cpu_s_per_clock", seconds)
+        if phase == main_phase:
+            print_figure("timepoints_per_clock", accepted)
+            print_figure("rejected_per_clock", rejected)
+            print_figure("cpu_s_per_clock", seconds)
+
+
 # WHOLE CIRCUIT
 SETTLE_CLOCKS = 24
 
@@ -180,7 +224,7 @@ def system(directory):
                                                  supply, edges) * 1e9)
     print_figure("v1_rms_v", float(np.sqrt(np.mean(v1 ** 2))))
     print_figure("v2_rms_v", float(np.sqrt(np.mean(v2 ** 2))))
-    print_cpu(directory, time)
+    print_phase_cost(directory, "converting")
 
 
 # CALIBRATION AND GAIN CHECK
@@ -243,7 +287,7 @@ def calibration(directory):
     print_figure("gain_error_before_pct", abs(gain_before / GAIN_TARGET - 1) * 100)
     print_figure("v1_per_unit_v", alpha)
     print_figure("v2_per_unit_v", beta)
-    print_cpu(directory, time)
+    print_phase_cost(directory, "calibrating")
 
 
 BENCHES = {

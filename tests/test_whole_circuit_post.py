@@ -64,7 +64,16 @@ def write(path, name, rows):
         handle.write(" time " + " ".join(COLUMNS) + "\n")
         for row in rows:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    (path / "run.log").write_text("Transient analysis time (seconds) = 10.0\n")
+    (path / "run.log").write_text(RUN_LOG)
+
+
+# Stops as the whole-circuit decks print them: time, accepted, rejected, CPU seconds.
+MARKS = [("release", "1.2E-05", 3000, 600, 60.0), ("calibrated", "1.6E-05", 15800, 3800, 316.0),
+         ("converting", "1.65E-05", 17000, 4100, 350.0), ("end", "19e-6", 20600, 4500, 450.0)]
+RUN_LOG = "".join(f"phase_mark {name} {at}\n\nAccepted timepoints = {accepted}\n\n"
+                  f"Rejected timepoints = {rejected}\n\nTransient analysis time = {seconds}\n\n"
+                  "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+                  for name, at, accepted, rejected, seconds in MARKS)
 
 
 def figures(text):
@@ -161,3 +170,25 @@ def test_system_record_with_a_missing_column_fails(tmp_path):
             handle.write(" ".join(f"{value:.9e}" for value in row[:-1]) + "\n")
     with pytest.raises((wave.WaveformError, post.MeasurementError)):
         post.system(tmp_path)
+
+
+def test_phase_cost_from_the_stops(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    post.print_phase_cost(tmp_path, "converting")
+    found = figures(capsys.readouterr().out)
+    # 192 clocks of start-up, 64 calibrating, 40 converting
+    assert found["startup_timepoints_per_clock"] == pytest.approx(15.625)
+    assert found["startup_cpu_s_per_clock"] == pytest.approx(0.3125)
+    assert found["calibrating_timepoints_per_clock"] == pytest.approx(200.0)
+    assert found["calibrating_rejected_per_clock"] == pytest.approx(50.0)
+    assert found["calibrating_cpu_s_per_clock"] == pytest.approx(4.0)
+    assert found["converting_timepoints_per_clock"] == pytest.approx(90.0)
+    assert found["converting_rejected_per_clock"] == pytest.approx(10.0)
+    assert found["timepoints_per_clock"] == pytest.approx(90.0)
+    assert found["cpu_s_per_clock"] == pytest.approx(2.5)
+
+
+def test_phase_cost_needs_every_stop(tmp_path):
+    (tmp_path / "run.log").write_text(RUN_LOG.split("phase_mark converting")[0])
+    with pytest.raises(post.MeasurementError):
+        post.print_phase_cost(tmp_path, "calibrating")
