@@ -6,6 +6,7 @@ rontemp decision: comparator and feedback switch, offset and decision time
 .param period=62.5n
 .csparam vhalf={vdd/2}
 .param xs0=-2.4 xstep=0.6 stair_on=1 test_on=0 run_level=1 toff=0 tic=2.4
+.param rep_on=1 rep_cm=11u rep_ref=5u
 
 * SUPPLIES
 * Each cell has its own vdd source so that its current can be printed.
@@ -55,6 +56,37 @@ XMquad_n3 cn quad quad_src 0 sg13_hv_nmos w=2u l=2u
 Vquad quad_src 0 0
 Ccp cp 0 50f  $ cp/cn collect three quad cells, the DAC copy and the replica
 Ccn cn 0 50f
+
+* REPLICA STAND-IN
+* While rep_conn is high the replica's four quad units sink about rep_cm a side, its
+* output qn - qp is near I_ref/2 at the right code, and the I_ref/2 copy goes to cp.
+* Each sink is a long NMOS behind a connection switch of the replica's size, so its
+* own mismatch stays small against the comparator's; rep_on = 0 opens the switches.
+Vrep_on rep_gate_src 0 {rep_on*vdd}
+Rrep_on rep_gate_src rep_gate 1k
+Irep_qp vdd rep_qp_bias {(rep_cm-rep_ref/2)/4}
+Irep_qn vdd rep_qn_bias {(rep_cm+rep_ref/2)/4}
+Irep_ref vdd rep_ref_bias {rep_ref}
+XMrep_qp rep_qp_bias rep_qp_bias 0 0 sg13_hv_nmos w=2u l=8u
+XMrep_qn rep_qn_bias rep_qn_bias 0 0 sg13_hv_nmos w=2u l=8u
+XMrep_ref rep_ref_bias rep_ref_bias 0 0 sg13_hv_nmos w=2u l=8u
+XMrep_qp1 rep_qp rep_qp_bias rep_src 0 sg13_hv_nmos w=2u l=8u
+XMrep_qp2 rep_qp rep_qp_bias rep_src 0 sg13_hv_nmos w=2u l=8u
+XMrep_qp3 rep_qp rep_qp_bias rep_src 0 sg13_hv_nmos w=2u l=8u
+XMrep_qp4 rep_qp rep_qp_bias rep_src 0 sg13_hv_nmos w=2u l=8u
+XMrep_qn1 rep_qn rep_qn_bias rep_src 0 sg13_hv_nmos w=2u l=8u
+XMrep_qn2 rep_qn rep_qn_bias rep_src 0 sg13_hv_nmos w=2u l=8u
+XMrep_qn3 rep_qn rep_qn_bias rep_src 0 sg13_hv_nmos w=2u l=8u
+XMrep_qn4 rep_qn rep_qn_bias rep_src 0 sg13_hv_nmos w=2u l=8u
+XMrep_r rep_r rep_ref_bias rep_src 0 sg13_hv_nmos w=2u l=8u
+Vrep rep_src 0 0
+XMrep_sqp cp rep_gate rep_qp 0 sg13_hv_nmos w=4u l=0.5u
+XMrep_sqn cn rep_gate rep_qn 0 sg13_hv_nmos w=4u l=0.5u
+XMrep_sr cp rep_gate rep_r 0 sg13_hv_nmos w=2u l=0.5u
+Crep_qp rep_qp 0 30f  $ replica quad drains, wire and the swap switches
+Crep_qn rep_qn 0 30f
+Crep_cp cp 0 15f  $ the replica's open switches on each input
+Crep_cn cn 0 15f
 
 * TEST CURRENT
 * Ideal sinks behind 10 MOhm, 3 uA each plus or minus half the differential x (uA),
@@ -113,84 +145,99 @@ set vh = "$&vh"
 * Three staircases with run high, each finer over the step where the last one
 * changed sign; the offset is the middle of the final step. The first uses the
 * design value of the copy current, the others the one it measured. Results are
-* kept in variables, since each tran starts a new plot.
-set low = -3.0
-set step = 0.6
-set found = 1
-set pass = 0
-foreach nlev 9 6 5
-  let first_level = $low + $step
-  alterparam xs0 = $&first_level
-  alterparam xstep = $step
-  reset
-  let tstop = edge0 + (warm + $nlev - 1) * period + 56e-9
-  tran 0.5n $&tstop 0 2n
-  if $pass = 0
-    let tfirst = edge0 + warm * period - 2e-9
-    let tlast = edge0 + (warm + $nlev - 1) * period - 2e-9
-    meas tran icopy avg i(vcopy) from=$&edge0 to=$&tstop
-    meas tran icmp avg i(vdd_cmp) from=$&edge0 to=$&tstop
-    meas tran isw avg i(vdd_sw) from=$&edge0 to=$&tstop
-    meas tran iquad avg i(vquad) from=$&edge0 to=$&tstop
-    meas tran istim avg i(vstim) from=$&edge0 to=$&tstop
-    meas tran cp_first find v(cp) at=$&tfirst
-    meas tran cp_last find v(cp) at=$&tlast
-    meas tran cn_first find v(cn) at=$&tfirst
-    let copy_ua = icopy * 1e6
-    let comparator_ua = (-icmp - iquad - istim - icopy) * 1e6
-    let dacswitch_ua = -isw * 1e6
-    let rin_kohm = (cp_last - cp_first) / 2.4e-6 / 1e3
-    set copy_ua = "$&copy_ua"
-    set comparator_ua = "$&comparator_ua"
-    set dacswitch_ua = "$&dacswitch_ua"
-    set rin_kohm = "$&rin_kohm"
-    set cp_v = "$&cp_first"
-    set cn_v = "$&cn_first"
-    alterparam tic = $copy_ua
-  end
-  let k = 0
-  let hit = -1
-  while k < $nlev
-    let tk = edge0 + (warm + k) * period + 55e-9
-    let qk = 0
-    meas tran qk find v(xcmp.q) at=$&tk
-    if qk > $vh
-      if hit < 0
-        let hit = k
+* kept in variables, since each tran starts a new plot. The search runs first with
+* the replica's switches open, as while converting, where the supply current is
+* also taken, and then with the replica connected, which gives offset_ua; the
+* decision time is taken with the replica connected.
+foreach rep 0 1
+  alterparam rep_on = $rep
+  set low = -3.0
+  set step = 0.6
+  set found = 1
+  set pass = 0
+  foreach nlev 9 6 5
+    let first_level = $low + $step
+    alterparam xs0 = $&first_level
+    alterparam xstep = $step
+    reset
+    let tstop = edge0 + (warm + $nlev - 1) * period + 56e-9
+    tran 0.5n $&tstop 0 2n
+    if $pass = 0
+      let tfirst = edge0 + warm * period - 2e-9
+      let tlast = edge0 + (warm + $nlev - 1) * period - 2e-9
+      meas tran icopy avg i(vcopy) from=$&edge0 to=$&tstop
+      meas tran icmp avg i(vdd_cmp) from=$&edge0 to=$&tstop
+      meas tran isw avg i(vdd_sw) from=$&edge0 to=$&tstop
+      meas tran iquad avg i(vquad) from=$&edge0 to=$&tstop
+      meas tran istim avg i(vstim) from=$&edge0 to=$&tstop
+      meas tran irep avg i(vrep) from=$&edge0 to=$&tstop
+      meas tran cp_first find v(cp) at=$&tfirst
+      meas tran cp_last find v(cp) at=$&tlast
+      meas tran cn_first find v(cn) at=$&tfirst
+      let copy_ua = icopy * 1e6
+      let comparator_ua = (-icmp - iquad - istim - icopy - irep) * 1e6
+      let dacswitch_ua = -isw * 1e6
+      let rin_kohm = (cp_last - cp_first) / 2.4e-6 / 1e3
+      if $rep = 0
+        set copy_ua = "$&copy_ua"
+        set comparator_ua = "$&comparator_ua"
+        set dacswitch_ua = "$&dacswitch_ua"
+        set rin_kohm = "$&rin_kohm"
+        set cp_v = "$&cp_first"
+        set cn_v = "$&cn_first"
+      else
+        set comparator_rep_ua = "$&comparator_ua"
+      end
+      alterparam tic = $copy_ua
+    end
+    let k = 0
+    let hit = -1
+    while k < $nlev
+      let tk = edge0 + (warm + k) * period + 55e-9
+      let qk = 0
+      meas tran qk find v(xcmp.q) at=$&tk
+      if qk > $vh
+        if hit < 0
+          let hit = k
+        end
+      end
+      let k = k + 1
+    end
+    if hit < 0
+      if $pass = 0
+        set found = 0
+      end
+      let hit = $nlev - 1
+    end
+    if hit = 0
+      if $pass = 0
+        set found = 0
       end
     end
-    let k = k + 1
-  end
-  if hit < 0
+    let newlow = $low + hit * $step
     if $pass = 0
-      set found = 0
+      let newlow = newlow - 0.15
+      set step = 0.15
+    else
+      if $pass = 1
+        set step = 0.03
+      end
     end
-    let hit = $nlev - 1
+    set low = "$&newlow"
+    let newpass = $pass + 1
+    set pass = "$&newpass"
   end
-  if hit = 0
-    if $pass = 0
-      set found = 0
-    end
+  let offset = $low + $step / 2
+  if $found = 0
+    echo "offset search ran out of range"
+    let offset = 99
   end
-  let newlow = $low + hit * $step
-  if $pass = 0
-    let newlow = newlow - 0.15
-    set step = 0.15
+  if $rep = 0
+    set offset_free = "$&offset"
   else
-    if $pass = 1
-      set step = 0.03
-    end
+    set offset = "$&offset"
   end
-  set low = "$&newlow"
-  let newpass = $pass + 1
-  set pass = "$&newpass"
 end
-let offset = $low + $step / 2
-if $found = 0
-  echo "offset search ran out of range"
-  let offset = 99
-end
-set offset = "$&offset"
 
 * DECISION TIME
 * The test current now holds its value across each edge and carries the opposite
@@ -271,6 +318,7 @@ let decide_ns = decide * 1e9
 let rise_ns = worst_rise * 1e9
 let fall_ns = worst_fall * 1e9
 echo "offset_ua = $offset"
+echo "offset_converting_ua = $offset_free"
 echo "decide_ns = $&decide_ns"
 echo "decide_q_rise_ns = $&rise_ns"
 echo "decide_q_fall_ns = $&fall_ns"
@@ -281,6 +329,7 @@ echo "cn_level_v = $cn_v"
 echo "input_resistance_kohm = $rin_kohm"
 echo "copy_current_ua = $copy_ua"
 echo "comparator_supply_ua = $comparator_ua"
+echo "comparator_supply_replica_ua = $comparator_rep_ua"
 echo "dacswitch_supply_ua = $dacswitch_ua"
 .endc
 .end

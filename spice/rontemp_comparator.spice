@@ -4,9 +4,9 @@
 XMbias0 ib ib vss vss sg13_hv_nmos w=4u l=4u  $ diode for 5 uA, long for mirror matching
 XMbias1 pbias ib vss vss sg13_hv_nmos w=1u l=4u  $ 1.25 uA
 XMbias2 pbias pbias vdd vdd sg13_hv_pmos w=1u l=4u
-XMbias3 level_gate pbias vdd vdd sg13_hv_pmos w=2u l=4u  $ 2.5 uA into the level stack
-XMlevel1 level_gate level_gate level_mid vss sg13_hv_nmos w=3u l=1u  $ density of the cascodes, so cp/cn sit near level_mid
-XMlevel2 level_mid level_mid vss vss sg13_hv_nmos w=0.5u l=10u  $ long and narrow: 1.55 to 1.9 V over the corners
+XMbias3 level_gate pbias vdd vdd sg13_hv_pmos w=1u l=4u  $ 1.25 uA into the level stack
+XMlevel1 level_gate level_gate level_mid vss sg13_hv_nmos w=1.5u l=1u  $ density of the cascodes, so cp/cn sit near level_mid
+XMlevel2 level_mid level_mid vss vss sg13_hv_nmos w=0.5u l=20u  $ long and narrow: about 1.6 V, as at 2.5 uA with half the length
 XCbias level_gate vss cap_cmim w=18u l=18u  $ 0.5 pF against kickback
 
 * COMMON-MODE SOURCES
@@ -39,10 +39,11 @@ XMfirst_n first_n first_p vss vss sg13_hv_nmos w=1u l=4u
 XMreset first_p reset first_n vss sg13_hv_nmos w=1u l=0.45u  $ small for charge injection
 
 * SECOND REGENERATIVE STAGE
-* Minimum size, since it fires only after the first stage has split
+* Small, since it fires only after the first stage has split; the pair has
+* area enough that its offset stays well below that split
 XMtail tail eval vss vss sg13_hv_nmos w=2u l=0.45u
-XMpair_p drive_p first_p tail vss sg13_hv_nmos w=1u l=0.45u
-XMpair_n drive_n first_n tail vss sg13_hv_nmos w=1u l=0.45u
+XMpair_p drive_p first_p tail vss sg13_hv_nmos w=2u l=1u  $ 5 mV sigma
+XMpair_n drive_n first_n tail vss sg13_hv_nmos w=2u l=1u
 XMcross_p second_p second_n drive_p vss sg13_hv_nmos w=1u l=0.45u
 XMcross_n second_n second_p drive_n vss sg13_hv_nmos w=1u l=0.45u
 XMload_p second_p second_n vdd vdd sg13_hv_pmos w=1u l=0.4u
@@ -77,7 +78,7 @@ XMclamp vss vss kick vss sg13_hv_nmos w=0.5u l=0.45u  $ holds the negative kick 
 XMstart timer clk start_mid vss sg13_hv_nmos w=2u l=0.45u  $ keeps the kicked switch off vdd on the falling edge
 XMstart_kick start_mid kick vss vss sg13_hv_nmos w=2u l=0.45u  $ empties the timer in well under 1 ns
 XMstart_leak start_mid vdd vss vss sg13_hv_nmos w=0.3u l=40u  $ under 0.3 uA; gives the stack node a DC level
-XRtimer vdd timer vss rppd w=0.5u l=300u  $ 156 kOhm with its own capacitance, time constant about 12 ns
+XRtimer vdd timer vss rppd w=0.5u l=270u  $ 140 kOhm with its own capacitance, release about 12 ns after the edge
 XCtimer timer vss cap_cmim w=2u l=2u  $ 6 fF
 XMdetp pulse_early timer vdd vdd sg13_hv_pmos w=0.5u l=1u  $ weak pair: the timer ramps slowly through the threshold
 XMdetn pulse_early timer vss vss sg13_hv_nmos w=0.3u l=4u
@@ -86,8 +87,8 @@ XMpulse1p pulse_b pulse_early vdd vdd sg13_hv_pmos w=0.6u l=0.4u  $ small, its i
 XMpulse1n pulse_b pulse_early vss vss sg13_hv_nmos w=0.3u l=0.45u
 XMpulse2p pulse pulse_b vdd vdd sg13_hv_pmos w=2u l=0.4u
 XMpulse2n pulse pulse_b vss vss sg13_hv_nmos w=1u l=0.45u
-XMevdetp eval_n timer vdd vdd sg13_hv_pmos w=0.5u l=1u  $ higher threshold, evaluation about 3 ns after the release
-XMevdetn eval_n timer vss vss sg13_hv_nmos w=0.3u l=8u
+XMevdetp eval_n timer vdd vdd sg13_hv_pmos w=0.5u l=1u  $ higher threshold, evaluation about 4 ns after the release
+XMevdetn eval_n timer vss vss sg13_hv_nmos w=0.3u l=12u
 XMevsnap eval_n eval_a vss vss sg13_hv_nmos w=0.3u l=3u
 XMeval1p eval_a eval_n vdd vdd sg13_hv_pmos w=0.6u l=0.4u  $ small, its input is still slow
 XMeval1n eval_a eval_n vss vss sg13_hv_nmos w=0.3u l=0.45u
