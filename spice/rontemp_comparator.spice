@@ -28,7 +28,7 @@ XMsense_n cm_sense top_n vdd vdd sg13_hv_pmos w=1u l=1u
 * the mirrors copy it into the first latch, so the kickback stops at the mirrors.
 XMcas_p top_p level_gate cp vss sg13_hv_nmos w=5u l=1u  $ same density as the level stack at 4 uA
 XMcas_n top_n level_gate cn vss sg13_hv_nmos w=5u l=1u
-XMin_p top_p top_p vdd vdd sg13_hv_pmos w=8u l=1u ng=2  $ area for matching against speed: about 1.3 ns at 4 uA
+XMin_p top_p top_p vdd vdd sg13_hv_pmos w=8u l=1u ng=2  $ area for matching against speed at 4 uA
 XMin_n top_n top_n vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 XMcopy_p first_p top_p vdd vdd sg13_hv_pmos w=8u l=1u ng=2  $ full copy, same area as the diode
 XMcopy_n first_n top_n vdd vdd sg13_hv_pmos w=8u l=1u ng=2
