@@ -3,79 +3,24 @@
 * CAPACITORS
 * Grounded caps, top plate on the node and trim switches at the bottom plate to vss: the switches
 * see the full vdd gate drive at any output level, and the caps give the common-mode loop its pole.
-XCP0 outp vss cap_cmim w=20.22u l=20.22u      ; fixed part, code 16 near nominal with the loads
-XCP1 outp vss cap_cmim w=20.22u l=20.22u
-XCP2 outp vss cap_cmim w=20.22u l=20.22u
-XCP3 outp vss cap_cmim w=20.22u l=20.22u
-XCN0 outn vss cap_cmim w=20.22u l=20.22u
-XCN1 outn vss cap_cmim w=20.22u l=20.22u
-XCN2 outn vss cap_cmim w=20.22u l=20.22u
-XCN3 outn vss cap_cmim w=20.22u l=20.22u
+* Each part is one instance, since one instance of the whole area draws the same mismatch as its
+* repeated units and each instance adds a node to the simulation.
+XCP outp vss cap_cmim w=37.13u l=37.13u       ; 2.074 pF
+XCN outn vss cap_cmim w=37.13u l=37.13u
 
 * TRIM ARRAY
-* Unit 32.8 fF, 1.05 % of nominal; bit k is 2^k units
-XTP0_0 outp bp0 cap_cmim w=4.625u l=4.625u
-XTN0_0 outn bn0 cap_cmim w=4.625u l=4.625u
-XTP1_0 outp bp1 cap_cmim w=4.625u l=4.625u
-XTP1_1 outp bp1 cap_cmim w=4.625u l=4.625u
-XTN1_0 outn bn1 cap_cmim w=4.625u l=4.625u
-XTN1_1 outn bn1 cap_cmim w=4.625u l=4.625u
-XTP2_0 outp bp2 cap_cmim w=4.625u l=4.625u
-XTP2_1 outp bp2 cap_cmim w=4.625u l=4.625u
-XTP2_2 outp bp2 cap_cmim w=4.625u l=4.625u
-XTP2_3 outp bp2 cap_cmim w=4.625u l=4.625u
-XTN2_0 outn bn2 cap_cmim w=4.625u l=4.625u
-XTN2_1 outn bn2 cap_cmim w=4.625u l=4.625u
-XTN2_2 outn bn2 cap_cmim w=4.625u l=4.625u
-XTN2_3 outn bn2 cap_cmim w=4.625u l=4.625u
-XTP3_0 outp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_1 outp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_2 outp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_3 outp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_4 outp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_5 outp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_6 outp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_7 outp bp3 cap_cmim w=4.625u l=4.625u
-XTN3_0 outn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_1 outn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_2 outn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_3 outn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_4 outn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_5 outn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_6 outn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_7 outn bn3 cap_cmim w=4.625u l=4.625u
-XTP4_0 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_1 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_2 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_3 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_4 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_5 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_6 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_7 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_8 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_9 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_10 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_11 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_12 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_13 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_14 outp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_15 outp bp4 cap_cmim w=4.625u l=4.625u
-XTN4_0 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_1 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_2 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_3 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_4 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_5 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_6 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_7 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_8 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_9 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_10 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_11 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_12 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_13 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_14 outn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_15 outn bn4 cap_cmim w=4.625u l=4.625u
+* Step 43.6 fF. With the 0.4 pF of node loads, code 13 is the typical target and codes 2 to 29
+* cover the corners and crossings (see the trim range note).
+XTP0 outp bp0 cap_cmim w=5.34u l=5.34u        ; 43.6 fF
+XTN0 outn bn0 cap_cmim w=5.34u l=5.34u
+XTP1 outp bp1 cap_cmim w=7.57u l=7.57u        ; 87.2 fF
+XTN1 outn bn1 cap_cmim w=7.57u l=7.57u
+XTP2 outp bp2 cap_cmim w=10.73u l=10.73u        ; 174 fF
+XTN2 outn bn2 cap_cmim w=10.73u l=10.73u
+XTP3 outp bp3 cap_cmim w=15.2u l=15.2u      ; 349 fF
+XTN3 outn bn3 cap_cmim w=15.2u l=15.2u
+XTP4 outp bp4 cap_cmim w=21.51u l=21.51u      ; 698 fF
+XTN4 outn bn4 cap_cmim w=21.51u l=21.51u
 
 * TRIM SWITCHES
 * Widths follow the bit weight up to 2 um; wider switches would add their off-state junction
@@ -97,6 +42,9 @@ XRS outp rst outn vss sg13_hv_nmos w=4u l=0.5u    ; low Ron at 1.5 V with a 3.0 
 * CMFB REFERENCE AND BIAS
 XRREF ib nb vss rppd w=0.5u l=230u            ; lifts the reference to about 1.5 V
 XMB nb nb vss vss sg13_hv_nmos w=8u l=8u
+* ib hangs on the rppd and the diode alone, which carry nothing at zero bias, so the first
+* operating point found no path from ib and XMRF's gate to ground. A 0.1 uA pull-up holds the string.
+XLK ib vss vdd vdd sg13_hv_pmos w=0.5u l=400u  ; 0.1 uA, always on
 
 * CMFB AMPLIFIER
 * Each sense device has its own resistor so that the sum stays linear with 0.3 V on each node.

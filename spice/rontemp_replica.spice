@@ -34,87 +34,48 @@ XPqdmpa qdmpm rep_conn vdd vdd sg13_hv_pmos w=2u l=0.5u
 XPqdmpb g_qdump calb qdmpm vdd sg13_hv_pmos w=2u l=0.5u
 
 * INTEGRATION WINDOW
-* The sink is dumped to vdd outside the window so that it stays in saturation and both edges
-* of the window are set by these switches alone.
+* Outside the window the sink is dumped into dmp, held at the common mode, so that the sink's
+* drain does not move when the window opens and brings no charge into rn.
 XSI1 rn g_int iref_ri vss sg13_hv_nmos w=2u l=0.5u
-XSI2 vdd g_idump iref_ri vss sg13_hv_nmos w=2u l=0.5u
+XSI2 dmp g_idump iref_ri vss sg13_hv_nmos w=2u l=0.5u
+
+* DUMP NODE
+* XFD follows fg down by the Vgs that XFB has at the same density, so dmp sits at ibr, the
+* reference of the common-mode loop. XFK keeps XFD conducting while the sink is in the window.
+XFS fg qdm vdd vdd sg13_hv_pmos w=0.5u l=8u     ; 0.31 uA from the dummy unit's mirror
+XFB fg fg ibr vss sg13_hv_nmos w=1.25u l=1u     ; a sixteenth of XFD
+XFD vdd fg dmp vss sg13_hv_nmos w=20u l=1u      ; weak inversion with the dumped 5 uA, fg near 2.45 V
+XFK dmp nb vss vss sg13_hv_nmos w=0.5u l=8u     ; 0.3 uA, keeps dmp defined inside the window
+XFO fg calb vss vss sg13_hv_nmos w=0.5u l=0.5u  ; holds fg low after calibration
 
 * CAPACITORS
-* Grounded caps, top plate on the node and trim switches at the bottom plate to vss: the switches
-* see the full vdd gate drive at any output level, and the caps give the common-mode loop its pole.
-XCP0 rp vss cap_cmim w=19.95u l=19.95u      ; half a trim step below the main integrators
-XCP1 rp vss cap_cmim w=20.22u l=20.22u
-XCP2 rp vss cap_cmim w=20.22u l=20.22u
-XCP3 rp vss cap_cmim w=20.22u l=20.22u
-XCN0 rn vss cap_cmim w=19.95u l=19.95u
-XCN1 rn vss cap_cmim w=20.22u l=20.22u
-XCN2 rn vss cap_cmim w=20.22u l=20.22u
-XCN3 rn vss cap_cmim w=20.22u l=20.22u
+* As in the main integrators, one instance for each part
+XCP rp vss cap_cmim w=36.93u l=36.93u         ; 2.052 pF, half a trim step below the main integrators
+XCN rn vss cap_cmim w=36.93u l=36.93u
 
 * TRIM ARRAY
-* Unit 32.8 fF, 1.05 % of nominal; bit k is 2^k units
-XTP0_0 rp bp0 cap_cmim w=4.625u l=4.625u
-XTN0_0 rn bn0 cap_cmim w=4.625u l=4.625u
-XTP1_0 rp bp1 cap_cmim w=4.625u l=4.625u
-XTP1_1 rp bp1 cap_cmim w=4.625u l=4.625u
-XTN1_0 rn bn1 cap_cmim w=4.625u l=4.625u
-XTN1_1 rn bn1 cap_cmim w=4.625u l=4.625u
-XTP2_0 rp bp2 cap_cmim w=4.625u l=4.625u
-XTP2_1 rp bp2 cap_cmim w=4.625u l=4.625u
-XTP2_2 rp bp2 cap_cmim w=4.625u l=4.625u
-XTP2_3 rp bp2 cap_cmim w=4.625u l=4.625u
-XTN2_0 rn bn2 cap_cmim w=4.625u l=4.625u
-XTN2_1 rn bn2 cap_cmim w=4.625u l=4.625u
-XTN2_2 rn bn2 cap_cmim w=4.625u l=4.625u
-XTN2_3 rn bn2 cap_cmim w=4.625u l=4.625u
-XTP3_0 rp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_1 rp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_2 rp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_3 rp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_4 rp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_5 rp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_6 rp bp3 cap_cmim w=4.625u l=4.625u
-XTP3_7 rp bp3 cap_cmim w=4.625u l=4.625u
-XTN3_0 rn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_1 rn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_2 rn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_3 rn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_4 rn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_5 rn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_6 rn bn3 cap_cmim w=4.625u l=4.625u
-XTN3_7 rn bn3 cap_cmim w=4.625u l=4.625u
-XTP4_0 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_1 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_2 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_3 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_4 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_5 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_6 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_7 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_8 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_9 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_10 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_11 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_12 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_13 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_14 rp bp4 cap_cmim w=4.625u l=4.625u
-XTP4_15 rp bp4 cap_cmim w=4.625u l=4.625u
-XTN4_0 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_1 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_2 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_3 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_4 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_5 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_6 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_7 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_8 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_9 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_10 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_11 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_12 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_13 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_14 rn bn4 cap_cmim w=4.625u l=4.625u
-XTN4_15 rn bn4 cap_cmim w=4.625u l=4.625u
+XTP0 rp bp0 cap_cmim w=5.34u l=5.34u          ; 43.6 fF
+XTN0 rn bn0 cap_cmim w=5.34u l=5.34u
+XTP1 rp bp1 cap_cmim w=7.57u l=7.57u          ; 87.2 fF
+XTN1 rn bn1 cap_cmim w=7.57u l=7.57u
+XTP2 rp bp2 cap_cmim w=10.73u l=10.73u          ; 174 fF
+XTN2 rn bn2 cap_cmim w=10.73u l=10.73u
+XTP3 rp bp3 cap_cmim w=15.2u l=15.2u        ; 349 fF
+XTN3 rn bn3 cap_cmim w=15.2u l=15.2u
+XTP4 rp bp4 cap_cmim w=21.51u l=21.51u        ; 698 fF
+XTN4 rn bn4 cap_cmim w=21.51u l=21.51u
+
+* LOADS OF INTEGRATOR 1
+* Each node carries what an integrator 1 node carries besides its converters: the feedback
+* switch and its dummy, the front end sink's drain and about 150 um of wire.
+XLDP1 rp vss dls vss sg13_hv_nmos w=4u l=0.45u   ; feedback switch, off
+XLDN1 rn vss dls vss sg13_hv_nmos w=4u l=0.45u
+XLDP2 rp vss rp vss sg13_hv_nmos w=4u l=0.45u    ; switch dummy
+XLDN2 rn vss rn vss sg13_hv_nmos w=4u l=0.45u
+XLDP3 rp vss vss vss sg13_hv_nmos w=8u l=1u ng=2 ; front end sink cascode
+XLDN3 rn vss vss vss sg13_hv_nmos w=8u l=1u ng=2
+XLDP4 rp vss cap_cmim w=3.12u l=3.12u          ; 15 fF of wire
+XLDN4 rn vss cap_cmim w=3.12u l=3.12u
 
 * TRIM SWITCHES
 * Widths follow the bit weight up to 2 um; wider switches would add their off-state junction
@@ -136,8 +97,9 @@ XRS rp rep_rst rn vss sg13_hv_nmos w=4u l=0.5u    ; low Ron at 1.5 V with a 3.0 
 * CMFB REFERENCE AND BIAS
 XSWB ib_rint cal_en ibr vss sg13_hv_nmos w=4u l=0.5u     ; opens the bias when calibration ends
 XOFB nb calb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XRREF ibr nb vss rppd w=0.5u l=230u            ; lifts the reference to about 1.5 V
+XRREF ibr nb vss rppd w=0.5u l=217u            ; lifts the reference to about 1.5 V with XFB's 0.31 uA added
 XMB nb nb vss vss sg13_hv_nmos w=8u l=8u
+XLK ibr vss vdd vdd sg13_hv_pmos w=0.5u l=400u  ; 0.1 uA, a path for the bias string at zero current
 
 * CMFB AMPLIFIER
 * Each sense device has its own resistor so that the sum stays linear with 0.3 V on each node.
@@ -169,39 +131,25 @@ XPN rn cmo pnr vdd sg13_hv_pmos w=20u l=1u
 XRPN vdd pnr vss rppd w=0.5u l=87u
 
 * REPLICA QUAD CELL
-* Four units with the devices of rontemp_vcvcc; each bias is opened when calibration ends.
+* Four converter units as in VCVCC_a; each bias is opened when calibration ends. A fifth unit,
+* biased while calibrating and dumping its output to vdd, stands for VCVCC_p on integrator 1.
 XQS0 ibq7 cal_en qb0 vss sg13_hv_nmos w=2u l=0.5u
 XQO0 qb0 calb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XQB0 qb0 qb0 vss vss sg13_hv_nmos w=2u l=8u
-XQ5_0 qs1_0 qb0 vss vss sg13_hv_nmos w=2.2u l=8u
-XQ6_0 qs2_0 qb0 vss vss sg13_hv_nmos w=2.2u l=8u
-XQ1_0 qn rp qs1_0 vss sg13_hv_nmos w=10u l=2u
-XQ2_0 qp rn qs2_0 vss sg13_hv_nmos w=10u l=2u
-XQR0 qs1_0 qs2_0 vss rppd w=0.5u l=425u
+XQ0 vdd vss rp rn qp qn qb0 rontemp_vcvcc
 XQS1 ibq8 cal_en qb1 vss sg13_hv_nmos w=2u l=0.5u
 XQO1 qb1 calb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XQB1 qb1 qb1 vss vss sg13_hv_nmos w=2u l=8u
-XQ5_1 qs1_1 qb1 vss vss sg13_hv_nmos w=2.2u l=8u
-XQ6_1 qs2_1 qb1 vss vss sg13_hv_nmos w=2.2u l=8u
-XQ1_1 qn rp qs1_1 vss sg13_hv_nmos w=10u l=2u
-XQ2_1 qp rn qs2_1 vss sg13_hv_nmos w=10u l=2u
-XQR1 qs1_1 qs2_1 vss rppd w=0.5u l=425u
+XQ1 vdd vss rp rn qp qn qb1 rontemp_vcvcc
 XQS2 ibq9 cal_en qb2 vss sg13_hv_nmos w=2u l=0.5u
 XQO2 qb2 calb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XQB2 qb2 qb2 vss vss sg13_hv_nmos w=2u l=8u
-XQ5_2 qs1_2 qb2 vss vss sg13_hv_nmos w=2.2u l=8u
-XQ6_2 qs2_2 qb2 vss vss sg13_hv_nmos w=2.2u l=8u
-XQ1_2 qn rp qs1_2 vss sg13_hv_nmos w=10u l=2u
-XQ2_2 qp rn qs2_2 vss sg13_hv_nmos w=10u l=2u
-XQR2 qs1_2 qs2_2 vss rppd w=0.5u l=425u
+XQ2 vdd vss rp rn qp qn qb2 rontemp_vcvcc
 XQS3 ibq10 cal_en qb3 vss sg13_hv_nmos w=2u l=0.5u
 XQO3 qb3 calb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XQB3 qb3 qb3 vss vss sg13_hv_nmos w=2u l=8u
-XQ5_3 qs1_3 qb3 vss vss sg13_hv_nmos w=2.2u l=8u
-XQ6_3 qs2_3 qb3 vss vss sg13_hv_nmos w=2.2u l=8u
-XQ1_3 qn rp qs1_3 vss sg13_hv_nmos w=10u l=2u
-XQ2_3 qp rn qs2_3 vss sg13_hv_nmos w=10u l=2u
-XQR3 qs1_3 qs2_3 vss rppd w=0.5u l=425u
+XQ3 vdd vss rp rn qp qn qb3 rontemp_vcvcc
+XQD vdd vss rp rn vdd vdd qbd rontemp_vcvcc
+XQDN qdm nb vss vss sg13_hv_nmos w=4u l=8u      ; half of ib, the unit bias
+XQDD qdm qdm vdd vdd sg13_hv_pmos w=2u l=4u
+XQDP qbd qdm vdd vdd sg13_hv_pmos w=2u l=4u
+XQDO qbd calb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * COMPARATOR CONNECTION
 * Gain too high must give bit 1, so qn and the reference go to cn and cp; swap reverses both.

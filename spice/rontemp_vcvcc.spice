@@ -1,18 +1,19 @@
 .subckt rontemp_vcvcc vdd vss inp inn outp outn ib
 
 * BIAS
-XMB ib ib vss vss sg13_hv_nmos w=2u l=8u       ; long for tail matching, Vov near 0.2 V
+XMB ib ib vss vss sg13_hv_nmos w=2u l=8u       ; long for tail matching
 
 * COMMON-MODE CORRECTION
-* M5 and M6 are the tails of the quad. The two outputs together carry exactly their sum, so the
-* common-mode output current does not move with the differential input.
-XM5 s1 ib vss vss sg13_hv_nmos w=2.2u l=8u     ; 1.1 x ib, room for 0.6 V of input at ss_cold
+* M5 and M6 are the tails of the two pairs of the quad. Both outputs together carry exactly their
+* sum, so the common-mode output current does not move with the differential input.
+XM5 s1 ib vss vss sg13_hv_nmos w=2.2u l=8u     ; 1.1 x ib
 XM6 s2 ib vss vss sg13_hv_nmos w=2.2u l=8u
 
-* QUAD
-* A square-law quad needs more than 0.6 V of overdrive for a 0.6 V linear range, which leaves no
-* room below a 1.2 V input. The pair is degenerated with rppd instead, and gm follows 1/R.
-XM1 outn inp s1 vss sg13_hv_nmos w=10u l=2u    ; weak inversion keeps Vgs low for output compliance
-XM2 outp inn s2 vss sg13_hv_nmos w=10u l=2u
-XR1 s1 s2 vss rppd w=0.5u l=425u               ; sets gm_u with the follower gain of XM1, XM2
+* CROSS-COUPLED QUAD
+* Two pairs with opposite 9:1 imbalance, each output collecting one large and one small device on
+* the same input. The offset transfer curves of the pairs add to a gm that is flat over the swing.
+XM3 outn inp s1 vss sg13_hv_nmos w=5.4u l=8u   ; nine times M2, moderate inversion keeps s1 near 0.45 V
+XM2 outp inn s1 vss sg13_hv_nmos w=0.6u l=8u
+XM4 outp inn s2 vss sg13_hv_nmos w=5.4u l=8u
+XM1 outn inp s2 vss sg13_hv_nmos w=0.6u l=8u
 .ends rontemp_vcvcc
