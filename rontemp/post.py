@@ -230,6 +230,61 @@ def system(directory):
     print_phase_cost(directory, "converting")
 
 
+# SEARCH CODES
+# Clock counts of the calibration logic: its reset synchroniser takes two edges after
+# rst_n, each trial lasts six clocks, and a trial's decision returns through the
+# comparator's flip-flop and is read on the second clock of the next trial.
+MID_CODE = 16
+TRIAL_CLOCKS = 6
+FIRST_READ_EDGE = 11
+CODE_BITS = 5
+
+
+def search_codes(waves, release):
+    """Codes of the two searches and the applied mean, from the trim pins and the decisions.
+
+    Each trial's code is read from the pins and its decision from the retimed bit, both a
+    quarter clock before the edge at which the logic reads that decision. The pins must
+    follow the search that those decisions drive, and end on the rounded mean.
+    """
+    time = wave.column(waves, "time")
+    half_dig = 0.5 * float(np.median(wave.column(waves, "supplydig")))
+    half = 0.5 * float(np.median(wave.column(waves, "supply")))
+    edges = wave.rising_edges(time, wave.column(waves, "clkpin"), half_dig)
+    edges = edges[edges > release]
+    trials = 2 * CODE_BITS
+    last_read = FIRST_READ_EDGE - 1 + TRIAL_CLOCKS * (trials - 1)
+    if edges.size < last_read + 2:
+        raise MeasurementError(f"only {edges.size} clock edges after reset release, the searches need "
+                               f"{last_read + 2}")
+    reads = edges[FIRST_READ_EDGE - 1: last_read + 1: TRIAL_CLOCKS]
+    looks = reads - 0.25 * CLOCK_PERIOD
+    decisions = wave.sample(time, wave.column(waves, "d"), looks) > half
+
+    results = []
+    for search in range(2):
+        code = MID_CODE
+        for position, bit in enumerate(range(CODE_BITS - 1, -1, -1)):
+            trial = search * CODE_BITS + position
+            shown = trim_code(waves, looks[trial])
+            if shown != code:
+                raise MeasurementError(f"trial {trial + 1} shows code {shown} on the trim pins, the search "
+                                       f"expects {code}")
+            # the swapped search reads the decision inverted
+            if decisions[trial] == bool(search):
+                code &= ~(1 << bit)
+            if bit > 0:
+                code |= 1 << (bit - 1)
+        results.append(code)
+
+    mean = (results[0] + results[1] + 1) >> 1
+    applied = trim_code(waves, edges[last_read + 1] - 0.25 * CLOCK_PERIOD)
+    if applied != mean:
+        raise MeasurementError(f"the trim pins settle on {applied}, the mean of {results[0]} and "
+                               f"{results[1]} is {mean}")
+    return results[0], results[1], mean
+
+
 # CALIBRATION AND GAIN CHECK
 GAIN_TARGET = 0.5
 GAIN_CLOCKS = 32
@@ -278,12 +333,17 @@ def calibration(directory):
     time = wave.column(waves, "time")
     supply = wave.column(waves, "supply")
     release, done = calibration_timing(waves)
+    first, second, mean = search_codes(waves, release)
     code = trim_code(waves, time[-1])
+    if code != mean:
+        raise MeasurementError(f"the trim moved from {mean} to {code} after calibration")
     gain, alpha, beta = integrator_gain(time, wave.column(waves, "clk"), wave.column(waves, "v1"),
                                         wave.column(waves, "v2"), wave.column(waves, "d"), supply,
                                         done + 2 * CLOCK_PERIOD)
     gain_before = gain * trim.capacitance(code) / trim.capacitance(trim.NOMINAL_CODE)
     print_figure("cal_cycles", (done - release) / CLOCK_PERIOD)
+    print_figure("search_code_first", first)
+    print_figure("search_code_second", second)
     print_figure("trim_code", code)
     print_figure("integrator_gain", gain)
     print_figure("gain_error_pct", abs(gain / GAIN_TARGET - 1) * 100)

@@ -140,11 +140,14 @@ def test_setup_margin_takes_the_latest_move():
     assert post.setup_margin(time, time * 0, late, latch, supply, edges) == pytest.approx(12.5e-9, abs=1e-10)
 
 
+# searches that end on 16 (1 0 0 0 0, then 0 1 1 1 1) and on 24 (1 1 0 0 0, then 0 0 1 1 1)
+SEARCH_16 = ((1, 0, 0, 0, 0, 0, 1, 1, 1, 1), (16, 24, 20, 18, 17, 16, 24, 20, 18, 17), 16)
+SEARCH_24 = ((1, 1, 0, 0, 0, 0, 0, 1, 1, 1), (16, 24, 28, 26, 25, 16, 24, 28, 26, 25), 24)
+
+
 @pytest.mark.parametrize("gain", [0.5, 0.45, 0.56])
 def test_calibration_gain_known_answer(tmp_path, capsys, gain):
-    rows = loop_record(ratio=0.1, gain=gain, clocks=120, release_clock=10, done_clock=76, code=trim.NOMINAL_CODE,
-                       latch_delay=20e-9)
-    write(tmp_path, "calibration", rows)
+    write(tmp_path, "calibration", search_record(*SEARCH_16, gain=gain))
     post.calibration(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["integrator_gain"] == pytest.approx(gain, rel=0.01)
@@ -154,11 +157,10 @@ def test_calibration_gain_known_answer(tmp_path, capsys, gain):
 
 
 def test_gain_before_calibration_follows_the_code(tmp_path, capsys):
-    rows = loop_record(ratio=0.1, gain=0.5, clocks=120, release_clock=10, done_clock=76, code=24,
-                       latch_delay=20e-9)
-    write(tmp_path, "calibration", rows)
+    write(tmp_path, "calibration", search_record(*SEARCH_24))
     post.calibration(tmp_path)
     found = figures(capsys.readouterr().out)
+    assert found["trim_code"] == 24
     # code 24 against 16: (0.8426 + 24 * 0.01043) / (0.8426 + 16 * 0.01043) = 1.0827
     assert found["gain_error_before_pct"] == pytest.approx(8.27, abs=0.3)
 
@@ -211,3 +213,104 @@ def test_phase_cost_needs_every_stop(tmp_path):
     (tmp_path / "run.log").write_text(RUN_LOG.split("phase_mark converting")[0])
     with pytest.raises(post.MeasurementError):
         post.print_phase_cost(tmp_path, "calibrating")
+
+
+# SEARCH CODES
+# Two searches worked by hand from the logic's rules: a trial keeps its bit when the
+# decision is 1 in the first search, or 0 in the swapped one.
+#   first  1 0 1 1 0: 16, 24, 20, 22, 23, ends 22    second 0 1 1 0 1: 16, 24, 20, 18, 19, ends 18
+#   mean (22 + 18 + 1) >> 1 = 20
+#   first  0 0 0 0 1: 16, 8, 4, 2, 1, ends 1         second 1 1 1 0 0: 16, 8, 4, 2, 3, ends 3
+#   mean (1 + 3 + 1) >> 1 = 2
+SEARCHES = [
+    ((1, 0, 1, 1, 0), (0, 1, 1, 0, 1), (16, 24, 20, 22, 23, 16, 24, 20, 18, 19), (22, 18, 20)),
+    ((0, 0, 0, 0, 1), (1, 1, 1, 0, 0), (16, 8, 4, 2, 1, 16, 8, 4, 2, 3), (1, 3, 2)),
+]
+RELEASE_CLOCK = 10
+
+
+def search_record(decisions, trials, mean, gain=0.5, clocks=120, shift_clocks=0):
+    """loop_record with a calibration in front of the gain check.
+
+    rst_n rises in the low phase before edge RELEASE_CLOCK, so the logic reads trial j
+    on edge RELEASE_CLOCK + 10 + 6 j. The decision stands on the retimed bit for exactly
+    the clock before its read, and its complement at every other time.
+    """
+    rows = loop_record(ratio=0.1, gain=gain, clocks=clocks, release_clock=RELEASE_CLOCK,
+                       done_clock=RELEASE_CLOCK + 63, code=mean, latch_delay=20e-9)
+    time = rows[:, 0]
+    column = {name: COLUMNS.index(name) + 1 for name in COLUMNS}
+    reads = (RELEASE_CLOCK + 10 + 6 * np.arange(10)) * PERIOD
+    rows[:, column["rstpin"]] = np.where(time >= (RELEASE_CLOCK - 0.5) * PERIOD, VDD_DIG, 0.0)
+
+    code = np.full(time.size, trials[0])
+    for trial in range(1, 10):
+        code[time > reads[trial - 1] + 0.3e-9] = trials[trial]
+    code[time > reads[-1] + 0.3e-9] = mean
+    for bit in range(5):
+        rows[:, column[f"trim{bit}"]] = np.where((code >> bit) & 1, VDD_DIG, 0.0)
+
+    # each decision until 5 ns after its read edge, when the comparator's flip-flop moves
+    moves = reads + shift_clocks * PERIOD + 5e-9
+    before = time < moves[-1]
+    upcoming = np.searchsorted(moves, time[before], side="right")
+    wanted = np.array(decisions, dtype=bool)[upcoming]
+    standing = time[before] >= moves[upcoming] - PERIOD
+    bit = np.where(standing, wanted, ~wanted)
+    rows[before, column["d"]] = np.where(bit, VDD, 0.0)
+    return rows
+
+
+def as_waves(rows):
+    return {name: rows[:, index] for index, name in enumerate(["time", *COLUMNS])}
+
+
+@pytest.mark.parametrize("first, second, trials, expected", SEARCHES)
+def test_search_codes_hand_calculated(first, second, trials, expected):
+    rows = search_record(first + second, trials, expected[2])
+    release = (RELEASE_CLOCK - 0.5) * PERIOD
+    assert post.search_codes(as_waves(rows), release) == expected
+
+
+@pytest.mark.parametrize("first, second, trials, expected", SEARCHES)
+def test_calibration_prints_both_search_codes(tmp_path, capsys, first, second, trials, expected):
+    write(tmp_path, "calibration", search_record(first + second, trials, expected[2]))
+    post.calibration(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["search_code_first"] == expected[0]
+    assert found["search_code_second"] == expected[1]
+    assert found["trim_code"] == expected[2]
+    assert found["cal_cycles"] == pytest.approx(64.5, abs=0.1)
+
+
+@pytest.mark.parametrize("shift_clocks", [-1, 1])
+def test_decision_read_a_clock_off_fails(shift_clocks):
+    first, second, trials, expected = SEARCHES[0]
+    rows = search_record(first + second, trials, expected[2], shift_clocks=shift_clocks)
+    with pytest.raises(post.MeasurementError):
+        post.search_codes(as_waves(rows), (RELEASE_CLOCK - 0.5) * PERIOD)
+
+
+def test_trim_pin_against_its_decision_fails():
+    first, second, trials, expected = SEARCHES[0]
+    # trial 4 shows 18 instead of 22: bit 2 dropped although its decision kept it
+    garbled = list(trials)
+    garbled[3] = 18
+    rows = search_record(first + second, garbled, expected[2])
+    with pytest.raises(post.MeasurementError, match="trial 4"):
+        post.search_codes(as_waves(rows), (RELEASE_CLOCK - 0.5) * PERIOD)
+
+
+def test_trim_other_than_the_mean_fails():
+    first, second, trials, expected = SEARCHES[1]
+    rows = search_record(first + second, trials, 3)
+    with pytest.raises(post.MeasurementError, match="mean"):
+        post.search_codes(as_waves(rows), (RELEASE_CLOCK - 0.5) * PERIOD)
+
+
+def test_record_ending_inside_the_search_fails():
+    first, second, trials, expected = SEARCHES[0]
+    rows = search_record(first + second, trials, expected[2])
+    rows = rows[rows[:, 0] < (RELEASE_CLOCK + 50) * PERIOD]
+    with pytest.raises(post.MeasurementError, match="clock edges"):
+        post.search_codes(as_waves(rows), (RELEASE_CLOCK - 0.5) * PERIOD)

@@ -1,0 +1,27 @@
+# Whole circuit stops on a NaN every few tens of clocks
+
+What failed: at tt the system deck (step capped at 5 ns, xtrtol=7) stopped at 11.824 us, one
+clock after the clock was gated on and before reset release, with "Timestep too small;
+timestep = 6.25e-21: trouble with xtop.xfe.xq9" and "The temperature limiting function
+received NaN". Capped at 2 ns it stopped the same way at 11.860 us. With KLU as the solver the
+system deck ran through start-up and the whole calibration and stopped at 19.360 us, 53
+clocks after cal_done, and the calibration deck ran to its end (18.7 us). Scratch decks that
+split the supply per cell stopped the same way during the supply ramp (0.66, 0.82 and 1.73 us)
+and after the clock started (6.115 and 10.392 us), with Sparse and with KLU.
+
+Cause: not found. The failures have these points in common.
+- The npn13G2 named by ngspice is only the first device that ngspice checks once the solution
+  holds a NaN: the front end was still at every stop (x at 0.653 V, the thermal nodes at 5 mK),
+  and with the front end's self-heating off (selft=0) a run stopped in the same way, naming
+  another npn13G2 and without the temperature message.
+- Four of the stops after the clock started fell 16.2 to 16.7 ns after a rising clock edge, at
+  the comparator's evaluation. One fell 43 ns after an edge, while the comparator resolved its
+  first decision slowly with both integrators in reset.
+- The modulator deck alone, which has no npn13G2, stopped in the same way with its step capped
+  at 1 ns.
+- No node was outside the rails at the last accepted point by more than the comparator's
+  clamped kick node (-1.3 V).
+
+Fix so far: the system and calibration decks set `.options klu`, which ran further than Sparse
+1.3 here and makes the start-up about 40% cheaper, but does not remove the failure. The
+comparator's evaluation is the next place to look.
