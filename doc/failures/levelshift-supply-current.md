@@ -26,3 +26,7 @@ the shifter alone gave these currents from vdd.
 About 1.4 uA of it at ff_hot is the clock load outside the shifter. The ff_hot figure is still
 above 5 uA; the shifters' latch nodes, with their 3 um hold devices and 4 um pull-downs, are
 the next place to look.
+
+In the whole circuit at tt, converting with static controls (a scratch run with an ammeter in
+each cell's supply), the shifter drew 6.2 uA from vdd and 0.1 uA from vdd_dig, against 5.2 uA
+in the bench above.
