@@ -26,6 +26,9 @@ Cause: not found. The stops have these points in common.
 - With the detector's snap device (XMevsnap) removed in a scratch copy of the comparator, the
   modulator deck ran past its stop, but the system deck still stopped at 16.055 us, in the
   first clock after cal_done, during such a slow decision.
+- The modulator deck with the unchanged comparator ran its 456 clocks with trtol at 1
+  instead of 7 (759 timepoints and 3.2 s of CPU a clock), and stopped at 23.891 us with
+  gmin at 1e-10 instead of 1e-12.
 - No node was outside the rails at the last accepted point by more than the comparator's
   clamped kick node (-1.3 V).
 
