@@ -15,15 +15,15 @@ rsup vsup vdd 2
 vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
 rclk clks clk 500
 
-* CONTROLS: CONVERTING, TRIM AT THE TYPICAL CODE 13 (01101)
+* CONTROLS: CONVERTING, TRIM AT THE TYPICAL CODE 14 (01110)
 vrst rsts 0 pwl(0 {vdd} {trelease} {vdd} {trelease+1n} 0)
 rrst rsts rst_int 1k
 rrun vdd run 10k
 rtrim4 trim4 0 10k
 rtrim3 vdd trim3 10k
 rtrim2 vdd trim2 10k
-rtrim1 trim1 0 10k
-rtrim0 vdd trim0 10k
+rtrim1 vdd trim1 10k
+rtrim0 trim0 0 10k
 
 * FRONT END STAND-IN
 * Cascoded mirror outputs: the current, 100 MOhm and the drain capacitance.

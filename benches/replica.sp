@@ -19,11 +19,11 @@ Rswap swap 0 10k
 Rlow low 0 10k
 Rhigh vdd high 10k
 
-* TRIM CODE 16
-Rt4 vdd trim4 10k
-Rt3 trim3 0 10k
-Rt2 trim2 0 10k
-Rt1 trim1 0 10k
+* TRIM CODE 14
+Rt4 trim4 0 10k
+Rt3 vdd trim3 10k
+Rt2 vdd trim2 10k
+Rt1 vdd trim1 10k
 Rt0 trim0 0 10k
 
 * COMPARATOR INPUTS
@@ -33,7 +33,7 @@ Vcn cn 0 1.7
 
 * FRONT END
 * Bias currents, I_ref/2 copies and the units' bias law come from the front end itself
-Xfe vdd 0 fe_ip fe_ic fe_d1 fe_d2 fe_dc iref_ri iw
+Xfe vdd 0 fe_ip fe_ic fe_d1 fe_d2 fe_dc iref_fe iw
 + qa0 qa1 qa2 qa3 qap fe_q5 fe_q6 ibq7 ibq8 ibq9 ibq10
 + ib_int1 fe_int2 ib_rint fe_cmp ib_sw rontemp_frontend
 Xfe_load vdd 0 fe_ip fe_ic fe_d1 fe_d2 fe_dc nc_ri nc_rc
@@ -42,6 +42,7 @@ Xfe_load vdd 0 fe_ip fe_ic fe_d1 fe_d2 fe_dc nc_ri nc_rc
 .include benches/frontend_loads.spice
 
 * REPLICA
+Vri iref_fe iref_ri 0
 * Its compare reference is not needed here; a bench sink of the same size stands in
 Irc iref_rc 0 {iunit}
 Rrc iref_rc 0 100meg
@@ -49,8 +50,8 @@ Xrep vdd 0 cp cn iref_ri iref_rc rst win rep_conn swap cal_en
 + trim0 trim1 trim2 trim3 trim4 ibq7 ibq8 ibq9 ibq10 ib_rint rontemp_replica
 
 * INTEGRATOR 1 WITH ITS LOADS
-* Front end sinks of 5 uA on each node, the idle feedback switch, VCVCC_a into held nodes and
-* VCVCC_p; the second I_ref/2 copy is switched into i1n for two clocks.
+* Front end sinks of 5 uA on each node with their drains, the idle feedback switch, VCVCC_a into
+* held nodes and VCVCC_p; the second I_ref/2 copy is switched into i1n for two clocks.
 Iip i1p 0 {iunit}
 Rip i1p 0 100meg
 Iic i1n 0 {iunit}
@@ -70,6 +71,8 @@ Xa1 vdd 0 i1p i1n op on qa1 rontemp_vcvcc
 Xa2 vdd 0 i1p i1n op on qa2 rontemp_vcvcc
 Xa3 vdd 0 i1p i1n op on qa3 rontemp_vcvcc
 Xp0 vdd 0 i1p i1n o o qap rontemp_vcvcc
+XSKP i1p 0 0 0 sg13_hv_nmos w=8u l=1u ng=2     ; front end sink drain
+XSKN i1n 0 0 0 sg13_hv_nmos w=8u l=1u ng=2
 cw_i1p i1p 0 15f
 cw_i1n i1n 0 15f
 XSW1 i1n win iw 0 sg13_hv_nmos w=2u l=0.5u
@@ -78,7 +81,7 @@ Vdump dumpv 0 1.5
 Vcur dumpv dump 0
 
 .control
-save i(vcur) v(xrep.rp) v(xrep.rn) v(i1p) v(i1n) i(vcp) i(vcn) i(vop) i(von) v(xrep.dmp) v(xrep.iref_ri)
+save i(vcur) i(vri) v(xrep.rp) v(xrep.rn) v(i1p) v(i1n) i(vcp) i(vcn) i(vop) i(von) v(xrep.dmp) v(xrep.iref_ri)
 tran 0.1n 6.3u 0 0.2n
 rusage trantime
 
@@ -96,6 +99,15 @@ meas tran int_after_p find i(vop) at=$&t_hold
 meas tran dmp_open find v(xrep.dmp) at=$&t_reset
 meas tran rn_open find v(xrep.rn) at=$&t_reset
 meas tran iref_half find i(vcur) at=$&t_reset
+meas tran iref_rep find i(vri) at=$&t_reset
+meas tran rp_before find v(xrep.rp) at=$&t_reset
+meas tran rn_before find v(xrep.rn) at=$&t_reset
+meas tran rp_after find v(xrep.rp) at=$&t_hold
+meas tran rn_after find v(xrep.rn) at=$&t_hold
+meas tran i1p_before find v(i1p) at=$&t_reset
+meas tran i1n_before find v(i1n) at=$&t_reset
+meas tran i1p_after find v(i1p) at=$&t_hold
+meas tran i1n_after find v(i1n) at=$&t_hold
 let gain_replica = abs((rep_after - rep_after_p) - (rep_before - rep_before_p))/iref_half
 let gain_int1 = abs((int_after - int_after_p) - (int_before - int_before_p))/iref_half
 let gain_ratio = gain_replica/gain_int1
@@ -104,5 +116,9 @@ echo "gain_replica = $&gain_replica"
 echo "gain_int1 = $&gain_int1"
 echo "gain_ratio = $&gain_ratio"
 echo "dump_offset_mv = $&dump_offset_mv"
+let copy_ratio = abs(iref_rep/iref_half)
+let swing_ratio = ((rp_after - rn_after) - (rp_before - rn_before))/((i1p_after - i1n_after) - (i1p_before - i1n_before))
+echo "copy_ratio = $&copy_ratio"
+echo "swing_ratio = $&swing_ratio"
 .endc
 .end

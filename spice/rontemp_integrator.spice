@@ -5,22 +5,22 @@
 * see the full vdd gate drive at any output level, and the caps give the common-mode loop its pole.
 * Each part is one instance, since one instance of the whole area draws the same mismatch as its
 * repeated units and each instance adds a node to the simulation.
-XCP outp vss cap_cmim w=37.13u l=37.13u       ; 2.074 pF
-XCN outn vss cap_cmim w=37.13u l=37.13u
+XCP outp vss cap_cmim w=36.875u l=36.875u     ; 2.046 pF
+XCN outn vss cap_cmim w=36.875u l=36.875u
 
 * TRIM ARRAY
-* Step 43.6 fF. With the 0.4 pF of node loads, code 13 is the typical target and codes 2 to 29
-* cover the corners and crossings (see the trim range note).
-XTP0 outp bp0 cap_cmim w=5.34u l=5.34u        ; 43.6 fF
-XTN0 outn bn0 cap_cmim w=5.34u l=5.34u
-XTP1 outp bp1 cap_cmim w=7.57u l=7.57u        ; 87.2 fF
-XTN1 outn bn1 cap_cmim w=7.57u l=7.57u
-XTP2 outp bp2 cap_cmim w=10.73u l=10.73u        ; 174 fF
-XTN2 outn bn2 cap_cmim w=10.73u l=10.73u
-XTP3 outp bp3 cap_cmim w=15.2u l=15.2u      ; 349 fF
-XTN3 outn bn3 cap_cmim w=15.2u l=15.2u
-XTP4 outp bp4 cap_cmim w=21.51u l=21.51u      ; 698 fF
-XTN4 outn bn4 cap_cmim w=21.51u l=21.51u
+* Step 43.4 fF, 43.3 fF in effect with the switches. With about 0.46 pF of node loads, code 14 is
+* the typical target and codes 2 to 29 cover the corners and crossings from -40 to 125 C.
+XTP0 outp bp0 cap_cmim w=5.325u l=5.325u      ; 43.4 fF
+XTN0 outn bn0 cap_cmim w=5.325u l=5.325u
+XTP1 outp bp1 cap_cmim w=7.555u l=7.555u      ; 86.8 fF
+XTN1 outn bn1 cap_cmim w=7.555u l=7.555u
+XTP2 outp bp2 cap_cmim w=10.705u l=10.705u    ; 174 fF
+XTN2 outn bn2 cap_cmim w=10.705u l=10.705u
+XTP3 outp bp3 cap_cmim w=15.16u l=15.16u      ; 347 fF
+XTN3 outn bn3 cap_cmim w=15.16u l=15.16u
+XTP4 outp bp4 cap_cmim w=21.465u l=21.465u    ; 695 fF
+XTN4 outn bn4 cap_cmim w=21.465u l=21.465u
 
 * TRIM SWITCHES
 * Widths follow the bit weight up to 2 um; wider switches would add their off-state junction

@@ -49,21 +49,23 @@ XFK dmp nb vss vss sg13_hv_nmos w=0.5u l=8u     ; 0.3 uA, keeps dmp defined insi
 XFO fg calb vss vss sg13_hv_nmos w=0.5u l=0.5u  ; holds fg low after calibration
 
 * CAPACITORS
-* As in the main integrators, one instance for each part
-XCP rp vss cap_cmim w=36.93u l=36.93u         ; 2.052 pF, half a trim step below the main integrators
-XCN rn vss cap_cmim w=36.93u l=36.93u
+* As in the main integrators, one instance for each part. The fixed part is half a trim step
+* (21.7 fF) below the main integrators' and a further 38 fF below for the replica's own loads
+* (common-mode sinks, window path, load stand-ins), set from the replica bench at tt.
+XCP rp vss cap_cmim w=36.33u l=36.33u         ; 1.986 pF
+XCN rn vss cap_cmim w=36.33u l=36.33u
 
 * TRIM ARRAY
-XTP0 rp bp0 cap_cmim w=5.34u l=5.34u          ; 43.6 fF
-XTN0 rn bn0 cap_cmim w=5.34u l=5.34u
-XTP1 rp bp1 cap_cmim w=7.57u l=7.57u          ; 87.2 fF
-XTN1 rn bn1 cap_cmim w=7.57u l=7.57u
-XTP2 rp bp2 cap_cmim w=10.73u l=10.73u          ; 174 fF
-XTN2 rn bn2 cap_cmim w=10.73u l=10.73u
-XTP3 rp bp3 cap_cmim w=15.2u l=15.2u        ; 349 fF
-XTN3 rn bn3 cap_cmim w=15.2u l=15.2u
-XTP4 rp bp4 cap_cmim w=21.51u l=21.51u        ; 698 fF
-XTN4 rn bn4 cap_cmim w=21.51u l=21.51u
+XTP0 rp bp0 cap_cmim w=5.325u l=5.325u        ; 43.4 fF
+XTN0 rn bn0 cap_cmim w=5.325u l=5.325u
+XTP1 rp bp1 cap_cmim w=7.555u l=7.555u        ; 86.8 fF
+XTN1 rn bn1 cap_cmim w=7.555u l=7.555u
+XTP2 rp bp2 cap_cmim w=10.705u l=10.705u      ; 174 fF
+XTN2 rn bn2 cap_cmim w=10.705u l=10.705u
+XTP3 rp bp3 cap_cmim w=15.16u l=15.16u        ; 347 fF
+XTN3 rn bn3 cap_cmim w=15.16u l=15.16u
+XTP4 rp bp4 cap_cmim w=21.465u l=21.465u      ; 695 fF
+XTN4 rn bn4 cap_cmim w=21.465u l=21.465u
 
 * LOADS OF INTEGRATOR 1
 * Each node carries what an integrator 1 node carries besides its converters: the feedback
