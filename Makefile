@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl test clean typical signoff
+.PHONY: all rtl test clean typical signoff crossings
 
 all: rtl
 
@@ -23,6 +23,11 @@ typical: rtl
 
 signoff: rtl
 	signoff run signoff/rontemp.toml
+
+# SHORT BENCHES AT THE CROSSINGS
+# Outside CI; doc/crossings.rst holds the figures of the last run.
+crossings:
+	signoff run benches/crossings.toml -j 2
 
 clean:
 	rm -rf $(BUILD)
