@@ -80,6 +80,10 @@ XSW2 dump winb iw 0 sg13_hv_nmos w=2u l=0.5u
 Vdump dumpv 0 1.5
 Vcur dumpv dump 0
 
+* At ff and -40 C no operating point is found without a shunt, since several nodes (the off trim
+* plates among them) are held by femtoamperes. 1 TOhm from every node draws at most 3.6 pA.
+.option rshunt=1e12
+
 .control
 save i(vcur) i(vri) v(xrep.rp) v(xrep.rn) v(i1p) v(i1n) i(vcp) i(vcn) i(vop) i(von) v(xrep.dmp) v(xrep.iref_ri)
 tran 0.1n 6.3u 0 0.2n
