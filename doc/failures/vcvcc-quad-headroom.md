@@ -15,6 +15,7 @@
   copy of the other input. The cross-coupled quad of two source-coupled pairs with opposite
   imbalance (rontemp_vcvcc now) needs no shift: its tail nodes sit about 0.45 V above vss at a
   1.5 V input (0.43 to 0.54 V over the corners and crossings in the converter bench), and its chord
-  error stays within 0.7 % at x = 1 and 3.9 % at x = 2 over the same runs.
+  error stays within 0.7 % at x = 1 and 3.9 % at x = 2 over the same runs, except 1.1 % at x = 1
+  where ss devices meet bcs passives.
 - The rppd-degenerated pair is gone, and gm now follows the bias law of the front end's quad
   outputs (see vcvcc-bias-law.md).
