@@ -157,10 +157,11 @@ decision and replica rows were not measured everywhere:
   22.7 ns. Both are open against the comparator and its bench.
 - The replica bench found no operating point at fast_cold. The bench now adds a 1 TOhm shunt to
   every node (failure note "Replica bench found no operating point at fast_cold"). Run alone at
-  fast_cold after that change (``signoff sim benches/crossings.toml replica --corner fast_cold``),
-  it gave a gain ratio of 0.9981, which misses the row: the replica trails integrator 1 by 0.2 %
-  where it should lead by 0.68 % (failure note "Replica gain falls behind integrator 1 when cold").
-  The same change left tt at 1.0071. The whole configuration has not been run again.
+  fast_cold after that change, it gave a gain ratio of 0.9981, which misses the row: the replica
+  trailed integrator 1 by 0.2 % where it should lead by 0.68 %. Its common-mode reference was then
+  lowered by about 20 mV (failure note "Replica gain falls behind integrator 1 when cold"), and the
+  replica bench was run again at every corner and crossing (next section). The whole
+  configuration has not been run again.
 - The unit gm drifts 8.0 % over temperature at slow_cold_bcs, against 1.8 % to 2.7 % elsewhere
   (failure note "Unit gm drifts 8 % where ss devices meet bcs passives"). The trim covers it, but a
   gain calibrated at one end of the temperature range ends about 8 % off at the other.
@@ -225,13 +226,15 @@ by only 2 % to 3 %. We set the array from it:
 - typical code 14, which the replica bench at tt also finds (replica gain 1.0000 at code 14)
 - in the units of rontemp/trim.py (nominal 3.125 pF), FIXED = 0.8021 and STEP = 0.013854
 
-Replica and converter figures at the locked corners
----------------------------------------------------
+Replica and converter figures
+-----------------------------
 
-These are ``signoff sim signoff/rontemp.toml converter`` and ``replica`` runs at tt, ss_cold and
-ff_hot with the array above. The replica row compares the replica's gain with integrator 1's at
-code 14 and I_ref/2. Copy ratio is the replica's I_ref/2 copy over integrator 1's, and swing ratio
-is integrator 1's capacitance over the replica's as read from the two swings.
+The converter figures are ``signoff sim signoff/rontemp.toml converter`` runs at tt, ss_cold and
+ff_hot with the array above. The replica figures are ``signoff sim`` runs of the replica bench
+with the shunt and the lower common-mode reference, on signoff/rontemp.toml for the three corners
+and on benches/crossings.toml for the crossings. They compare the replica's gain with integrator
+1's at code 14 and I_ref/2. Copy ratio is the replica's I_ref/2 copy over integrator 1's, and
+swing ratio is integrator 1's capacitance over the replica's as read from the two swings.
 
 .. list-table::
    :header-rows: 1
@@ -260,24 +263,66 @@ is integrator 1's capacitance over the replica's as read from the two swings.
      - 0.993
      - 0.843
      - 1.124
-   * - replica.gain_ratio
-     - 1.0071
-     - 1.0073
-     - 1.0058
-   * - half a step of C
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - replica.gain_ratio
+     - half a step of C
+     - difference
+     - replica.swing_ratio
+     - dump_offset_mv
+   * - tt
+     - 1.0088
      - 0.70 %
+     - +0.18 %
+     - 1.0077
+     - -13.6
+   * - ss_cold
+     - 1.0119
      - 0.71 %
+     - +0.48 %
+     - 1.0114
+     - -24.0
+   * - ff_hot
+     - 1.0068
      - 0.68 %
-   * - replica.copy_ratio
-     - 1.0000
-     - 0.9997
-     - 1.0000
-   * - replica.swing_ratio
-     - 1.0084
-     - 1.0121
-     - 1.0063
+     - 0.00 %
+     - 1.0055
+     - 0.0
+   * - fast_hot_low
+     - 1.0128
+     - 0.68 %
+     - +0.60 %
+     - 1.0110
+     - -12.3
+   * - slow_hot
+     - 1.0136
+     - 0.71 %
+     - +0.65 %
+     - 1.0114
+     - -26.0
+   * - fast_cold
+     - 1.0038
+     - 0.68 %
+     - -0.30 %
+     - 1.0035
+     - -19.0
+   * - slow_cold_bcs
+     - 1.0124
+     - 0.69 %
+     - +0.55 %
+     - 1.0118
+     - -26.6
+   * - fast_hot_wcs
+     - 1.0057
+     - 0.70 %
+     - -0.13 %
+     - 1.0045
+     - +1.2
 
-At the crossings the replica leads by 0.40 % to 1.28 %, against half a step of 0.68 % to 0.71 %,
-except at fast_cold (-0.20 %). The differences from half a step are +0.57 % at slow_hot, +0.48 %
-at fast_hot_low, -0.29 % at slow_cold_bcs, -0.09 % at fast_hot_wcs and -0.88 % at fast_cold.
-
+Every run meets the replica row, and the copy ratio is within 0.05 % of 1 in all of them. The
+difference from half a step stays within the 0.6 % of the calibration budget except at slow_hot
+(+0.65 %). The four largest differences come with a dump node 12 mV to 27 mV below rn. A replica
+capacitor about 5 fF larger would centre the differences on zero, but it has not been run.

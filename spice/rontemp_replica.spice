@@ -99,7 +99,10 @@ XRS rp rep_rst rn vss sg13_hv_nmos w=4u l=0.5u    ; low Ron at 1.5 V with a 3.0 
 * CMFB REFERENCE AND BIAS
 XSWB ib_rint cal_en ibr vss sg13_hv_nmos w=4u l=0.5u     ; opens the bias when calibration ends
 XOFB nb calb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XRREF ibr nb vss rppd w=0.5u l=217u            ; lifts the reference to about 1.5 V with XFB's 0.31 uA added
+* XRREF is 7 um shorter than XFB's added 0.31 uA alone asks for, which brings the replica's common
+* mode to within 4 mV of integrator 1's except hot at 3.0 V. The quad units' gm follows their input
+* level when cold.
+XRREF ibr nb vss rppd w=0.5u l=210u            ; lifts the reference to about 1.5 V
 XMB nb nb vss vss sg13_hv_nmos w=8u l=8u
 XLK ibr vss vdd vdd sg13_hv_pmos w=0.5u l=400u  ; 0.1 uA, a path for the bias string at zero current
 

@@ -11,3 +11,5 @@
 - Fix: the replica's fixed part is 38 fF below the half-step value (1.986 pF). The gain ratio at
   code 14 is now 1.0071 at tt, 1.0073 at ss_cold and 1.0058 at ff_hot, against half a step of 0.70
   %, 0.71 % and 0.68 % of C.
+- Later: the lower common-mode reference of the note "Replica gain falls behind integrator 1 when
+  cold" moved these to 1.0088 at tt, 1.0119 at ss_cold and 1.0068 at ff_hot.
