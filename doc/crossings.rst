@@ -223,7 +223,7 @@ by only 2 % to 3 %. We set the array from it:
 - codes 2.07 to 28.86 needed, so two spare codes at each end
 - a step of 1.40 % of the 3.09 pF that tt needs at 27 C, but 1.7 % of the C that ss_cold needs
   (failure note "Trim step above 1.4 % of C at the slow corners")
-- typical code 14, which the replica bench at tt also finds (replica gain 1.0000 at code 14)
+- typical code 14, the nearest to the 13.5 that tt needs at 27 C
 - in the units of rontemp/trim.py (nominal 3.125 pF), FIXED = 0.8021 and STEP = 0.013854
 
 Replica and converter figures
