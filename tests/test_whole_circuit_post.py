@@ -140,14 +140,16 @@ def test_setup_margin_takes_the_latest_move():
     assert post.setup_margin(time, time * 0, late, latch, supply, edges) == pytest.approx(12.5e-9, abs=1e-10)
 
 
-# searches that end on 16 (1 0 0 0 0, then 0 1 1 1 1) and on 24 (1 1 0 0 0, then 0 0 1 1 1)
+# searches that end on 16 (1 0 0 0 0, then 0 1 1 1 1), on 14, the nominal code (0 1 1 1 0, then
+# 1 0 0 0 1) and on 24 (1 1 0 0 0, then 0 0 1 1 1)
 SEARCH_16 = ((1, 0, 0, 0, 0, 0, 1, 1, 1, 1), (16, 24, 20, 18, 17, 16, 24, 20, 18, 17), 16)
+SEARCH_14 = ((0, 1, 1, 1, 0, 1, 0, 0, 0, 1), (16, 8, 12, 14, 15, 16, 8, 12, 14, 15), 14)
 SEARCH_24 = ((1, 1, 0, 0, 0, 0, 0, 1, 1, 1), (16, 24, 28, 26, 25, 16, 24, 28, 26, 25), 24)
 
 
 @pytest.mark.parametrize("gain", [0.5, 0.45, 0.56])
 def test_calibration_gain_known_answer(tmp_path, capsys, gain):
-    write(tmp_path, "calibration", search_record(*SEARCH_16, gain=gain))
+    write(tmp_path, "calibration", search_record(*SEARCH_14, gain=gain))
     post.calibration(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["integrator_gain"] == pytest.approx(gain, rel=0.01)
@@ -156,13 +158,15 @@ def test_calibration_gain_known_answer(tmp_path, capsys, gain):
     assert found["v1_per_unit_v"] == pytest.approx(10e-6 * PERIOD / 3.125e-12, rel=0.02)
 
 
-def test_gain_before_calibration_follows_the_code(tmp_path, capsys):
-    write(tmp_path, "calibration", search_record(*SEARCH_24))
+# (0.8021 + 24 * 0.013854) / (0.8021 + 14 * 0.013854) = 1.1391
+# (0.8021 + 16 * 0.013854) / (0.8021 + 14 * 0.013854) = 1.0278
+@pytest.mark.parametrize("search, before_pct", [(SEARCH_24, 13.91), (SEARCH_16, 2.78)])
+def test_gain_before_calibration_follows_the_code(tmp_path, capsys, search, before_pct):
+    write(tmp_path, "calibration", search_record(*search))
     post.calibration(tmp_path)
     found = figures(capsys.readouterr().out)
-    assert found["trim_code"] == 24
-    # code 24 against 16: (0.8426 + 24 * 0.01043) / (0.8426 + 16 * 0.01043) = 1.0827
-    assert found["gain_error_before_pct"] == pytest.approx(8.27, abs=0.3)
+    assert found["trim_code"] == search[2]
+    assert found["gain_error_before_pct"] == pytest.approx(before_pct, abs=0.05)
 
 
 def test_run_without_calibration_done_fails(tmp_path):
