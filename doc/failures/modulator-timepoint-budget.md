@@ -46,6 +46,7 @@ reltol=1e-4 and 178 at the default reltol (both `tran 1n`).
 ## State
 
 Not met. At reltol=1e-4 the bench's clock source leaves under 10 of the 70 points a clock for
-the circuit, and about 20 nodes of the comparator swing across the supply every clock. The deck keeps `tran 1n 28.5u`. A
-looser cap or tolerance needs a run at half the step (or a tenth of the tolerance) to compare
-against, and no copy of the deck has run to the end with the committed cells.
+the circuit, and about 20 nodes of the comparator swing across the supply every clock. The deck
+keeps `tran 1n 28.5u`. A looser cap or tolerance needs a run at half the step (or a tenth of the
+tolerance) to compare against, and no copy of the deck has run to the end with the committed
+cells.

@@ -17,10 +17,11 @@ decision sample 2 below), so this is not a step that needs a few more iterations
 The node named in the message does not locate the fault. ngspice names the first node in its
 own order that fails the convergence test:
 
-| change to the modulator deck (default reltol) | node named |
+| change to the modulator deck (default reltol unless noted) | node named |
 |---|---|
 | supply behind its 2 Ohm, as committed | vdd |
 | supply ideal | clk, at 1.70 us |
+| supply ideal, reltol=1e-4, ratio +0.25 | clk, at 1.70 us |
 | each block on its own 2 Ohm from an ideal supply | rst_int |
 
 Moving nodes forward in the order shows that the failing set reaches far from the event but
