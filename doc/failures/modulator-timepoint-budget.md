@@ -41,12 +41,21 @@ take about 60 points at reltol=1e-4 before the circuit does anything. A sine int
 takes 31, and each edge of a normally sized sg13_hv inverter costs about 30 more.
 
 With the ideal supply, a 1.5 us copy of the modulator deck took 417 timepoints a clock at
-reltol=1e-4 and 178 at the default reltol (both `tran 1n`).
+reltol=1e-4 and 178 at the default reltol (both `tran 1n`). The only copy that ran the whole
+28.5 us (ideal supply, ratio -0.25, reltol=1e-4, `tran 1n`, read by the project's modulator
+post) gave:
+
+| figure | value |
+|---|---|
+| timepoints_per_clock | 404.8 |
+| cpu_s_per_clock | 1.68 |
+| density_error_pct | 0.125 |
+| v1_rms_v, v2_rms_v | 0.1585, 0.1543 |
 
 ## State
 
 Not met. At reltol=1e-4 the bench's clock source leaves under 10 of the 70 points a clock for
 the circuit, and about 20 nodes of the comparator swing across the supply every clock. The deck
 keeps `tran 1n 28.5u`. A looser cap or tolerance needs a run at half the step (or a tenth of the
-tolerance) to compare against, and no copy of the deck has run to the end with the committed
-cells.
+tolerance) to compare against, and no copy of the deck with its 2 Ohm supply has run to the
+end.

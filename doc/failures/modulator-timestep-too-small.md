@@ -22,6 +22,7 @@ own order that fails the convergence test:
 | supply behind its 2 Ohm, as committed | vdd |
 | supply ideal | clk, at 1.70 us |
 | supply ideal, reltol=1e-4, ratio +0.25 | clk, at 1.70 us |
+| supply ideal, reltol=1e-4, ratio -0.25 | none, ran the whole 28.5 us |
 | each block on its own 2 Ohm from an ideal supply | rst_int |
 
 Moving nodes forward in the order shows that the failing set reaches far from the event but
