@@ -43,14 +43,18 @@ takes 31, and each edge of a normally sized sg13_hv inverter costs about 30 more
 With the ideal supply, a 1.5 us copy of the modulator deck took 417 timepoints a clock at
 reltol=1e-4 and 178 at the default reltol (both `tran 1n`). The only copy that ran the whole
 28.5 us (ideal supply, ratio -0.25, reltol=1e-4, `tran 1n`, read by the project's modulator
-post) gave:
+post), and the same with a 5 ns cap, gave:
 
-| figure | value |
-|---|---|
-| timepoints_per_clock | 404.8 |
-| cpu_s_per_clock | 1.68 |
-| density_error_pct | 0.125 |
-| v1_rms_v, v2_rms_v | 0.1585, 0.1543 |
+| figure | `tran 1n` | 5 ns cap |
+|---|---|---|
+| timepoints_per_clock | 404.8 | 377.7 |
+| cpu_s_per_clock | 1.68 | 1.57 |
+| density | -0.24875 | -0.24883 |
+| v1_rms_v | 0.1585 | 0.1571 |
+| v2_rms_v | 0.1543 | 0.1498 |
+
+The 5 ns cap moves the density by 0.008 %FS and V1's rms by 0.9 %, but V2's rms by 2.9 %, so
+the accuracy check (0.05 %FS and 2 %) does not support it, and it saves only 7 % of the points.
 
 ## State
 
