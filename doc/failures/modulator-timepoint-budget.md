@@ -41,9 +41,8 @@ take about 60 points at reltol=1e-4 before the circuit does anything. A sine int
 takes 31, and each edge of a normally sized sg13_hv inverter costs about 30 more.
 
 With the ideal supply, a 1.5 us copy of the modulator deck took 417 timepoints a clock at
-reltol=1e-4 and 178 at the default reltol (both `tran 1n`). The only copy that ran the whole
-28.5 us (ideal supply, ratio -0.25, reltol=1e-4, `tran 1n`, read by the project's modulator
-post), and the same with a 5 ns cap, gave:
+reltol=1e-4 and 178 at the default reltol (both `tran 1n`). The two copies that ran the whole
+28.5 us (ideal supply, ratio -0.25, reltol=1e-4, read by the project's modulator post) gave:
 
 | figure | `tran 1n` | 5 ns cap |
 |---|---|---|
