@@ -2,94 +2,95 @@ CPU budget of the benches
 =========================
 
 Finding DR9 of the design review holds the whole of CI to 170 core-minutes, so that a 2-core
-machine stays within its 120-minute limit. The first cut does not meet it. This note gives what
-was measured, where the time goes and what is still to be done.
+machine stays within its 120-minute limit, and finding FC1 of the review of the first cut sets the
+budget a clock: the modulator within 70 timepoints a clock at tt, the whole circuit within 100 a
+clock while converting. Neither is met yet. This note gives what was measured, where the points go
+and what changed.
 
-Cost per clock
---------------
+Every clocked deck prints ``timepoints_per_clock`` (accepted plus rejected timepoints, from
+ngspice's ``rusage``) and ``cpu_s_per_clock``. The whole-circuit decks print both for the start-up,
+the calibration and the conversion separately. Figures below are single-thread runs on the
+8-core machine of this workplace with other runs beside them, so they carry some spread.
 
-The modulator deck prints ``cpu_s_per_clock``, the transient analysis time reported by ngspice
-divided by the clocks simulated. The figures below are single-thread runs on the 8-core machine
-of this workplace, with other runs beside them, so they carry some spread.
+Before and after
+----------------
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - clocks
-     - CPU
-     - per clock
-   * - modulator at tt, ratio +0.25, replica inside the modulator (``signoff sim``)
-     - 492
-     - 1274 s
-     - 2.59 s
-   * - 3 us modulator probe at tt, full cell set
-     - 48
-     - 137 s
-     - 2.8 s
-   * - the same probe without the comparator (its outputs driven by a pulse source)
-     - 48
-     - 13 s
-     - 0.27 s
-   * - the same probe without the replica
-     - 48
-     - 92 s
-     - 1.9 s
-   * - modulator at tt, ratio +0.25, replica beside the modulator (``signoff sim``)
-     - 456
-     - 777 s
-     - 1.70 s
-   * - whole circuit at tt, supply ramp and start-up with the clock stopped, ``tran 1n``
-     - 0
-     - 125 s for 11 us
-     - (the same with ``tran 0.2n``: 513 s)
-   * - whole circuit at tt, first 10 clocks of calibration, logic in d_cosim
-     - 10
-     - 176 s
-     - 18 s
-   * - the same with the logic's outputs held by sources instead of d_cosim
-     - 10
-     - 81 s
-     - 8 s
-   * - whole calibration deck at tt to the end of the gain check (``signoff sim
-       benches/whole_circuit.toml calibration``), with a CI run beside it
-     - 122 clocked
-     - 2748 s
-     - about 21 s for each clocked period
+     - first cut
+     - now
+   * - modulator at tt, ``signoff sim signoff/rontemp.toml modulator --corner tt``
+     - 317 accepted timepoints a clock, 1.70 s of CPU a clock
+     - 417 timepoints a clock (accepted plus rejected), 1.67 s a clock (ratio -0.25; ratio +0.25
+       stopped on the NaN at 4.83 us)
+   * - whole circuit, start-up with the clock stopped
+     - 125 s of CPU for 11 us (``tran 1n``)
+     - 24.4 timepoints and 0.27 s a clock, 52 s in all (step cap 5 ns, KLU)
+   * - whole circuit while calibrating
+     - about 18 to 21 s of CPU a clock, about 1090 timepoints a clock
+     - 486 timepoints and 5.8 s a clock
+   * - whole circuit while converting
+     - not measured
+     - 491 timepoints and 6.2 s a clock
+   * - calibration deck at tt to its end
+     - 2748 s of CPU
+     - 688 s of CPU
 
-In the modulator the comparator dominates. With the kit's PSP models each logic transition costs ngspice about
-7 to 10 timepoints at ``reltol=1e-4``, and the comparator's phase generator, latches and
-retiming flip-flop make many transitions in every clock. At the default ``reltol`` the
-whole modulator stops with "timestep too small" a few clocks after the supply ramp, although
-the comparator alone and the modulator without the comparator both run; the cause is not found
-yet. An attempt to rebuild the comparator's phase generator from capacitor timers cut the
-timepoints by a quarter but lost decisions at ff_hot (doc/failures/comparator-timer-phases.md).
+The whole-circuit figures are from ``signoff sim`` of benches/calibration.sp at tt with long time
+limits (the configuration benches/whole_circuit.toml), with the cells of the level shifter and
+harness as they now stand; the system deck stopped on the NaN 53 clocks after calibration, so its
+400 converting clocks have not been run to the end.
 
-The whole circuit adds the front end, the level shifters (244 transistors) and the replica, which
-raises the cost of each timepoint about 2.5 times, and the logic in d_cosim about doubles the
-number of timepoints. A system run of some 500 clocks therefore needs about 2.5 hours and a
-calibration run of some 120 clocks about 40 minutes, against 27 calibration runs and 3 system
-runs in CI.
+What changed
+------------
 
-What was changed to save time
------------------------------
+- The level shifter retimes only the window controls and shifts the rest without flip-flops: 170
+  transistors instead of 244, and only its clock path moves while converting.
+- The logic is clocked from the digital clock that also drives the clk pin, and only the signals
+  that the logic and the macro need are bridged. dout is no longer bridged every clock.
+- ngspice lowers trtol from 7 to 1 as soon as a deck holds an XSPICE device. The whole-circuit
+  decks set ``xtrtol=7`` so that they keep the modulator deck's truncation-error tolerance
+  (doc/failures/harness-xspice-trtol.md).
+- The whole-circuit decks cap the step at 5 ns instead of 1 ns through the quiet start-up, and use
+  KLU, which makes the start-up about 40 % cheaper.
+- The trim capacitors are one cmim instance a bit instead of 190 unit instances, each of which had
+  added a node behind 55 mOhm.
+- The stops with "timestep too small" are traced to a NaN from the kit's hv PMOS model
+  (doc/failures/pmos-impact-ionization-nan.md). The logic PMOS of the comparator and the switch are
+  now 0.8 um long, which made the stops rarer but has not removed them.
 
-- The replica sits beside the modulator in spice/rontemp.spice, so the modulator deck, which
-  runs 14 times, does not carry its 94 transistors; the deck loads the comparator inputs with
-  the replica's off-state capacitance instead.
-- The whole-circuit harness starts the clock 16 clocks before reset release instead of at the
-  start of the supply ramp.
-- The decks use ``tran 1n``: with a 0.2 ns step the quiet start-up alone took four times as long.
-- In CI the system and calibration runs are stopped at limits of 3 and 1 minutes, and their
-  rows stand in signoff/pending as not measured. benches/whole_circuit.toml runs the same decks
-  with limits long enough to finish (``make typical``).
+Where the points go
+-------------------
 
-Still open
-----------
+In the modulator at tt, counted by position in the clock (doc/failures/modulator-timepoint-budget.md):
+about 96 accepted timepoints in the first 2.5 ns after the rising edge, 111 around the
+comparator's release and evaluation, 26 at the falling edge and about 80 elsewhere, with about 120
+rejected. The bench's own clock, a pulse source behind 500 Ohm, takes about 60 a clock at
+reltol=1e-4 before the circuit does anything, because every corner of the pulse restarts the step
+at a few picoseconds.
 
-The first CI run took 41 minutes on 8 cores and 244 CPU-minutes, with the system and calibration
-runs stopped at their limits and the two ss_cold modulator runs stopped at 40 minutes. The second,
-with the modulator deck starting from an operating point, took 36 minutes and 278 CPU-minutes;
-its ss_cold modulator runs finished at 4.1 s of CPU a clock. A run of everything, with the
-whole-circuit runs to their end, would need well over ten CPU-hours. It stays on the open list (``cpu-budget`` in signoff/pending) until the
-comparator and the level shifter are cheaper to simulate.
+The whole circuit adds about 70 accepted timepoints a clock to the modulator's, mostly at the
+falling edge, where the level shifter's clock path is pulled up by a weak hold device
+(doc/failures/whole-circuit-timepoints.md), and each timepoint costs about 40 % more.
+
+Step and tolerance
+------------------
+
+A 5 ns step cap in the modulator deck was checked against ``tran 1n`` over a whole run at tt (ratio
+-0.25, ideal supply): the density moved by 0.008 %FS and V1's rms by 0.9 %, but V2's rms by 2.9 %,
+over the 2 % that the accuracy check allows, and it saved only 7 % of the points. The deck keeps
+``tran 1n``. Runs at the default reltol stopped on the NaN within 2 us at tt (both held ratios,
+``signoff sim`` with a copy of the configuration at reltol=1e-3), so the tolerance stays at 1e-4.
+
+CI
+--
+
+CI runs 14 modulator runs, 24 decision runs, 3 system runs, 27 calibration runs and the short
+benches. The modulator runs alone come to about 200 core-minutes (12.5 minutes each at tt, about
+30 at ss_cold), and the decision runs to about 60. The system and calibration runs are still
+stopped at limits of 3 and 1 minutes in signoff/rontemp.toml, because a system run needs about
+52 minutes of CPU at tt and about 2 hours at ss_cold, and neither kind runs long without meeting
+the NaN. CI therefore stays above 170 core-minutes, and its whole-circuit rows stay open
+(``cpu-budget`` and the whole-circuit rows in signoff/pending).

@@ -85,17 +85,20 @@ each case and what is still to come.
        about +25 %, outside the -15 % to +17 % trim; sign-off only runs slow-cold and fast-hot,
        where temperature offsets the passives. Widening 5 bits to cover it makes the step 2 %.
      - high
-     - Still open: quad-cell bias that rises faster than PTAT (about T^1.5) so that gm stays flat,
-       trim sized from slow-hot and fast-cold, and rows at both crossings.
-     - Listed as pending; the first cut still biases the quad cells with PTAT copies.
+     - The quad cells take 0.415 I_P + 0.095 I_C, which keeps gm within 1.9 %, 2.7 % and 1.8 % over
+       -40 to 125 C at tt, ss_cold and ff_hot. The trim is set from the spread measured at the
+       corners and the crossings (-16.3 % to +21.1 %), with two spare codes at each end.
+     - Converter bench at the three corners; ``make crossings`` (doc/crossings.rst). The step is
+       1.7 % of the capacitance that ss_cold needs, against 1.4 %, and is listed as pending.
    * - R2-2
      - With PTAT bias, gm moves about +6.5 % at -40 C and -7 % at 125 C. A code found at one
        temperature is used at the other, so the gain moves about 13 % after calibration while the
        bench measures it only where it calibrated.
      - high
-     - Still open: flat-gm bias and a gain check at the opposite temperature extreme with the stored
-       code, with the remaining drift as a line of the 5 % budget.
-     - Listed as pending.
+     - Flat-gm bias as in R2-1. The converter bench prints the unit's gm drift over -40 to 125 C;
+       with ss devices and bcs passives it is still 8.0 %, cause not found.
+     - The gain check at the opposite temperature extreme with the stored code, as a row of the
+       project's own configuration, is still to come and listed as pending.
    * - R2-3
      - The 1.5 V collector-emitter limit of the npn13G2 was printed by the startup bench but never
        judged.
@@ -103,3 +106,79 @@ each case and what is still to come.
      - The startup bench prints no startup_us when any npn13G2 exceeds 1.5 V at any time in the run,
        so the start-up row fails.
      - Startup bench at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed as it landed (see the design review, section "Review of
+the first cut"). Its findings and where each stands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The whole circuit costs 18 to 21 s of CPU a clock, so no whole-circuit row was judged in CI.
+     - high
+     - Level shifter that retimes only the window bounds (170 transistors instead of 244), logic
+       clocked from the digital clock that drives the pin, only the bridges the logic needs, trtol
+       kept at 7 beside the XSPICE devices, KLU, merged trim capacitors. The cause of "timestep too
+       small" is found: a NaN from the kit's hv PMOS model in its impact-ionisation branch
+       (doc/failures/pmos-impact-ionization-nan.md). Logic PMOS are now 0.8 um long, which lowered
+       how often it strikes but did not remove it.
+     - Every clocked deck prints timepoints and CPU a clock. Not met: the modulator takes about 400
+       timepoints a clock against 70, and the whole circuit about 490 against 100
+       (doc/cpu_budget.rst); listed as pending.
+   * - FC2
+     - The converters were rppd-degenerated pairs, not the specification's quad cells.
+     - high
+     - Cross-coupled quad of two source-coupled pairs with opposite 9:1 imbalance on shared tails
+       (M5, M6), which needs no level shift at the 1.5 V common mode; flat-gm bias law.
+     - Converter bench (gm over -40 to 125 C) at tt, ss_cold and ff_hot in CI.
+   * - FC3
+     - The replica's sink dumped to vdd and its nodes lacked integrator 1's loads.
+     - high
+     - The sink dumps to a node held at the replica's common mode, the replica carries integrator
+       1's loads, and its capacitor stays half a step smaller.
+     - Replica bench (gain ratio against integrator 1 at one code) at the three corners in CI and
+       at the crossings.
+   * - FC4
+     - The comparator offset could make both searches clip with the replica connected.
+     - high
+     - Long matched common-mode sources at cp and cn, so the fast mirrors carry a few uA; the
+       decision bench carries the replica's load and current; the calibration bench prints both
+       search codes.
+     - decision.offset_ua at three corners and 8 seeds; calibration bench search_code_first and
+       search_code_second (13 and 10 at tt, by hand with long limits).
+   * - FC5
+     - The trim range was short of the spread it must cover.
+     - high
+     - Fixed part 2.046 pF and 43.3 fF a code, typical code 14; codes 2.1 to 28.9 are needed over the
+       corners and crossings, which leaves two spare codes at each end.
+     - Converter bench prints the code needed over temperature at each corner; crossings run.
+       The step rule of 1.4 % is missed at the slow corners (1.7 %) and listed as pending.
+   * - FC6
+     - The comparator's release was timed by a starved inverter.
+     - medium
+     - Release and evaluation from a passive rppd timer referenced to vdd, kicked on the rising
+       edge.
+     - decision.decide_ns at every corner and 8 seeds in CI; the decision bench at the crossings
+       fails at fast_cold (no operating point) and fast_hot_wcs (NaN), listed as pending.
+   * - FC7
+     - Some measurement tests could not fail on the errors they guard.
+     - medium
+     - Expected values typed from hand calculations, the before-calibration gain labelled as an
+       estimate, time-weighted rms swings, aperiodic patterns, a garbled record for every reader.
+     - The pytest suite (make test).
+   * - FC8
+     - The supply budgets of the plan were exceeded and not accounted for.
+     - medium
+     - Each cell's current at tt measured and written beside its budget in the README.
+     - The README's supply table. The comparator, the replica while calibrating and the level
+       shifters are still over their budgets and listed as pending; supply_current is not measured
+       in CI because the system run does not finish.

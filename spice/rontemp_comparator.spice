@@ -1,5 +1,10 @@
 .subckt rontemp_comparator vdd vss clk cp cn d db ib
 
+* SWITCHING PMOS
+* Logic PMOS are 0.8 um long, not the 0.4 um minimum. At minimum length the kit's PMOS model
+* returned a NaN from its impact-ionisation branch while a device turned on against the full
+* supply, and the transient stopped with "timestep too small".
+
 * BIAS
 XMbias0 ib ib vss vss sg13_hv_nmos w=4u l=4u  $ diode for 5 uA, long for mirror matching
 XMbias1 pbias ib vss vss sg13_hv_nmos w=1u l=4u  $ 1.25 uA
@@ -46,24 +51,24 @@ XMpair_p drive_p first_p tail vss sg13_hv_nmos w=2u l=1u  $ 5 mV sigma
 XMpair_n drive_n first_n tail vss sg13_hv_nmos w=2u l=1u
 XMcross_p second_p second_n drive_p vss sg13_hv_nmos w=1u l=0.45u
 XMcross_n second_n second_p drive_n vss sg13_hv_nmos w=1u l=0.45u
-XMload_p second_p second_n vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMload_n second_n second_p vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMpre_p second_p eval vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMpre_n second_n eval vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMpre_dp drive_p eval vdd vdd sg13_hv_pmos w=0.5u l=0.4u
-XMpre_dn drive_n eval vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+XMload_p second_p second_n vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMload_n second_n second_p vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMpre_p second_p eval vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMpre_n second_n eval vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMpre_dp drive_p eval vdd vdd sg13_hv_pmos w=0.5u l=0.8u
+XMpre_dn drive_n eval vdd vdd sg13_hv_pmos w=0.5u l=0.8u
 
 * RS LATCH
 * Minimum-size NAND pair; a dummy inverter on qb matches the flip-flop on q
-XMrs_qpa q second_n vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMrs_qpb q qb vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMrs_qpa q second_n vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMrs_qpb q qb vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMrs_qna q second_n rs_q_mid vss sg13_hv_nmos w=1u l=0.45u
 XMrs_qnb rs_q_mid qb vss vss sg13_hv_nmos w=1u l=0.45u
-XMrs_qbpa qb second_p vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMrs_qbpb qb q vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMrs_qbpa qb second_p vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMrs_qbpb qb q vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMrs_qbna qb second_p rs_qb_mid vss sg13_hv_nmos w=1u l=0.45u
 XMrs_qbnb rs_qb_mid q vss vss sg13_hv_nmos w=1u l=0.45u
-XMqb_loadp qb_dummy qb vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMqb_loadp qb_dummy qb vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMqb_loadn qb_dummy qb vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * EDGE TIMER
@@ -83,32 +88,32 @@ XCtimer timer vss cap_cmim w=2u l=2u  $ 6 fF
 XMdetp pulse_early timer vdd vdd sg13_hv_pmos w=0.5u l=1u  $ weak pair: the timer ramps slowly through the threshold
 XMdetn pulse_early timer vss vss sg13_hv_nmos w=0.3u l=4u
 XMsnap pulse_early pulse_b vss vss sg13_hv_nmos w=0.3u l=3u  $ positive feedback sharpens the slow crossing
-XMpulse1p pulse_b pulse_early vdd vdd sg13_hv_pmos w=0.6u l=0.4u  $ small, its input is still slow
+XMpulse1p pulse_b pulse_early vdd vdd sg13_hv_pmos w=0.6u l=0.8u  $ small, its input is still slow
 XMpulse1n pulse_b pulse_early vss vss sg13_hv_nmos w=0.3u l=0.45u
-XMpulse2p pulse pulse_b vdd vdd sg13_hv_pmos w=2u l=0.4u
+XMpulse2p pulse pulse_b vdd vdd sg13_hv_pmos w=2u l=0.8u
 XMpulse2n pulse pulse_b vss vss sg13_hv_nmos w=1u l=0.45u
 XMevdetp eval_n timer vdd vdd sg13_hv_pmos w=0.5u l=1u  $ higher threshold, evaluation about 4 ns after the release
 XMevdetn eval_n timer vss vss sg13_hv_nmos w=0.3u l=12u
 XMevsnap eval_n eval_a vss vss sg13_hv_nmos w=0.3u l=3u
-XMeval1p eval_a eval_n vdd vdd sg13_hv_pmos w=0.6u l=0.4u  $ small, its input is still slow
+XMeval1p eval_a eval_n vdd vdd sg13_hv_pmos w=0.6u l=0.8u  $ small, its input is still slow
 XMeval1n eval_a eval_n vss vss sg13_hv_nmos w=0.3u l=0.45u
-XMeval2p eval_b eval_a vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMeval2p eval_b eval_a vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMeval2n eval_b eval_a vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMeval3p eval eval_b vdd vdd sg13_hv_pmos w=2u l=0.4u  $ drives the tail and four precharge gates
+XMeval3p eval eval_b vdd vdd sg13_hv_pmos w=2u l=0.8u  $ drives the tail and four precharge gates
 XMeval3n eval eval_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * RESET AND EVALUATION
 * The first stage is also held in reset from the decision to the end of the
 * pulse, so its full swing and the kick on the mirrors have died out before it
 * samples.
-XMdonepa done second_p vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMdonepb done second_n vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMdonepa done second_p vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMdonepb done second_n vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMdonena done second_p done_mid vss sg13_hv_nmos w=1u l=0.45u
 XMdonenb done_mid second_n vss vss sg13_hv_nmos w=1u l=0.45u
-XMdonep done_b done vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMdonep done_b done vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMdonen done_b done vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMreset_npa reset pulse_b vdd vdd sg13_hv_pmos w=2u l=0.4u
-XMreset_npb reset done_b vdd vdd sg13_hv_pmos w=2u l=0.4u
+XMreset_npa reset pulse_b vdd vdd sg13_hv_pmos w=2u l=0.8u
+XMreset_npb reset done_b vdd vdd sg13_hv_pmos w=2u l=0.8u
 XMreset_nna reset pulse_b reset_n_mid vss sg13_hv_nmos w=1u l=0.45u
 XMreset_nnb reset_n_mid done_b vss vss sg13_hv_nmos w=1u l=0.45u
 
@@ -118,24 +123,24 @@ XMreset_nnb reset_n_mid done_b vss vss sg13_hv_nmos w=1u l=0.45u
 * The output inverters drive the switch logic, the down shifter and about
 * 200 um of wire
 XMrett1n q pulse_b ret_m1 vss sg13_hv_nmos w=0.3u l=0.45u
-XMrett1p q pulse ret_m1 vdd sg13_hv_pmos w=0.3u l=0.4u
-XMretm1p ret_m2 ret_m1 vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMrett1p q pulse ret_m1 vdd sg13_hv_pmos w=0.3u l=0.8u
+XMretm1p ret_m2 ret_m1 vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMretm1n ret_m2 ret_m1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMretm2p ret_m3 ret_m2 vdd vdd sg13_hv_pmos w=1u l=1u  $ weak keeper
 XMretm2n ret_m3 ret_m2 vss vss sg13_hv_nmos w=0.5u l=1u
 XMrett2n ret_m3 pulse ret_m1 vss sg13_hv_nmos w=0.3u l=0.45u
-XMrett2p ret_m3 pulse_b ret_m1 vdd sg13_hv_pmos w=0.3u l=0.4u
+XMrett2p ret_m3 pulse_b ret_m1 vdd sg13_hv_pmos w=0.3u l=0.8u
 XMrett3n ret_m2 pulse ret_s1 vss sg13_hv_nmos w=0.3u l=0.45u
-XMrett3p ret_m2 pulse_b ret_s1 vdd sg13_hv_pmos w=0.3u l=0.4u
-XMrets1p ret_s2 ret_s1 vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMrett3p ret_m2 pulse_b ret_s1 vdd sg13_hv_pmos w=0.3u l=0.8u
+XMrets1p ret_s2 ret_s1 vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMrets1n ret_s2 ret_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMrets2p ret_s3 ret_s2 vdd vdd sg13_hv_pmos w=1u l=1u  $ weak keeper
 XMrets2n ret_s3 ret_s2 vss vss sg13_hv_nmos w=0.5u l=1u
 XMrett4n ret_s3 pulse_b ret_s1 vss sg13_hv_nmos w=0.3u l=0.45u
-XMrett4p ret_s3 pulse ret_s1 vdd sg13_hv_pmos w=0.3u l=0.4u
-XMreto1p d ret_s1 vdd vdd sg13_hv_pmos w=2u l=0.4u
+XMrett4p ret_s3 pulse ret_s1 vdd sg13_hv_pmos w=0.3u l=0.8u
+XMreto1p d ret_s1 vdd vdd sg13_hv_pmos w=2u l=0.8u
 XMreto1n d ret_s1 vss vss sg13_hv_nmos w=1u l=0.45u
-XMreto2p db ret_s2 vdd vdd sg13_hv_pmos w=2u l=0.4u
+XMreto2p db ret_s2 vdd vdd sg13_hv_pmos w=2u l=0.8u
 XMreto2n db ret_s2 vss vss sg13_hv_nmos w=1u l=0.45u
 
 .ends rontemp_comparator

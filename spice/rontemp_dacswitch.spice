@@ -1,5 +1,10 @@
 .subckt rontemp_dacswitch vdd vss d db run iref_d1 iref_d2 iref_dc i1p i1n i2p i2n cp cn ib
 
+* SWITCHING PMOS
+* Logic PMOS are 0.8 um long, not the 0.4 um minimum. At minimum length the kit's PMOS model
+* returned a NaN from its impact-ionisation branch while a device turned on against the full
+* supply, and the transient stopped with "timestep too small".
+
 * BIAS
 XMbias0 ib ib vss vss sg13_hv_nmos w=4u l=4u  $ diode for 5 uA
 XMbias1 pbias ib vss vss sg13_hv_nmos w=2u l=4u  $ 2.5 uA
@@ -19,38 +24,38 @@ XCrail_low rail_low vss cap_cmim w=26u l=26u
 * reset integrators carry a constant current and the replica search sees a
 * constant offset, which the swapped search cancels; a switching DAC would add a
 * decision-dependent term there.
-XMdac_ppa dac_p_b d vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMdac_ppb dac_p_b run vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMdac_ppa dac_p_b d vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMdac_ppb dac_p_b run vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMdac_pna dac_p_b d dac_p_mid vss sg13_hv_nmos w=1u l=0.45u
 XMdac_pnb dac_p_mid run vss vss sg13_hv_nmos w=1u l=0.45u
-XMdac_npa dac_n_mid db vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMdac_npb dac_n_b run_b dac_n_mid vdd sg13_hv_pmos w=1u l=0.4u
+XMdac_npa dac_n_mid db vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMdac_npb dac_n_b run_b dac_n_mid vdd sg13_hv_pmos w=1u l=0.8u
 XMdac_nna dac_n_b db vss vss sg13_hv_nmos w=1u l=0.45u
 XMdac_nnb dac_n_b run_b vss vss sg13_hv_nmos w=1u l=0.45u
-XMcopy_ppa copy_p_b d vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMcopy_ppb copy_p_b run vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMcopy_ppa copy_p_b d vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMcopy_ppb copy_p_b run vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMcopy_pna copy_p_b d copy_p_mid vss sg13_hv_nmos w=1u l=0.45u
 XMcopy_pnb copy_p_mid run vss vss sg13_hv_nmos w=1u l=0.45u
-XMcopy_npa copy_n_b db vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMcopy_npb copy_n_b run vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMcopy_npa copy_n_b db vdd vdd sg13_hv_pmos w=1u l=0.8u
+XMcopy_npb copy_n_b run vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMcopy_nna copy_n_b db copy_n_mid vss sg13_hv_nmos w=1u l=0.45u
 XMcopy_nnb copy_n_mid run vss vss sg13_hv_nmos w=1u l=0.45u
-XMrunp run_b run vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMrunp run_b run vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMrunn run_b run vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMdumpp dump_b run_b vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMdumpp dump_b run_b vdd vdd sg13_hv_pmos w=1u l=0.8u
 XMdumpn dump_b run_b vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * SWING-REDUCED DRIVERS
 * Inverters between the rails; 2/1 um drive two switches and two dummies each
-XMdrv_pp gate_p dac_p_b rail_high rail_high sg13_hv_pmos w=2u l=0.4u
+XMdrv_pp gate_p dac_p_b rail_high rail_high sg13_hv_pmos w=2u l=0.8u
 XMdrv_pn gate_p dac_p_b rail_low vss sg13_hv_nmos w=1u l=0.45u
-XMdrv_np gate_n dac_n_b rail_high rail_high sg13_hv_pmos w=2u l=0.4u
+XMdrv_np gate_n dac_n_b rail_high rail_high sg13_hv_pmos w=2u l=0.8u
 XMdrv_nn gate_n dac_n_b rail_low vss sg13_hv_nmos w=1u l=0.45u
-XMdrv_cpp gate_cp copy_p_b rail_high rail_high sg13_hv_pmos w=2u l=0.4u
+XMdrv_cpp gate_cp copy_p_b rail_high rail_high sg13_hv_pmos w=2u l=0.8u
 XMdrv_cpn gate_cp copy_p_b rail_low vss sg13_hv_nmos w=1u l=0.45u
-XMdrv_cnp gate_cn copy_n_b rail_high rail_high sg13_hv_pmos w=2u l=0.4u
+XMdrv_cnp gate_cn copy_n_b rail_high rail_high sg13_hv_pmos w=2u l=0.8u
 XMdrv_cnn gate_cn copy_n_b rail_low vss sg13_hv_nmos w=1u l=0.45u
-XMdrv_dumpp gate_dump dump_b rail_high rail_high sg13_hv_pmos w=2u l=0.4u
+XMdrv_dumpp gate_dump dump_b rail_high rail_high sg13_hv_pmos w=2u l=0.8u
 XMdrv_dumpn gate_dump dump_b rail_low vss sg13_hv_nmos w=1u l=0.45u
 
 * SWITCH PAIRS

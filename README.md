@@ -35,29 +35,51 @@ pins run from the 1.2 V core supply.
 ## Results
 
 Each figure names the run that made it. Every figure so far comes from the schematic (no cell is
-drawn yet, and the model does not exist yet). "CI" is the `signoff run` of .ci/run on a clean
-clone of commit 37ca4dd, and "whole" is `signoff sim benches/whole_circuit.toml calibration
---corner tt --samples 0` on the same cells, run by hand. What is not met or not measured stands in
-signoff/pending with its reason.
+drawn yet, and the model does not exist yet). "sim" is `signoff sim signoff/rontemp.toml BENCH
+--corner CORNER` on the cells of commit 1879515 with the comparator's and switch's logic PMOS at
+0.8 um, and "whole" is `signoff sim benches/whole_circuit.toml calibration --corner tt` (long time
+limits) on the same cells with the comparator at minimum-length PMOS. What is not met or not
+measured stands in signoff/pending with its reason.
 
 | row (specification) | limit | figure | source | run |
 |---|---|---|---|---|
-| density error at +0.25 / -0.25 | at most 1 %FS | 0.02 / 0.1375 (tt), 0.0075 / 0.135 (ss_cold), 0.025 / 0.1575 (ff_hot) %FS | schematic | CI |
-| density error, 4 mismatch seeds at tt | at most 1 %FS | 0.015 to 0.3525 %FS | schematic | CI |
-| rms swing of V1 / V2 at +0.25, tt | (printed) | 0.159 / 0.154 V | schematic | CI |
-| decision time at 0.2 uA beyond offset, 8 seeds at each corner | at most 31 ns | 11.3 to 14.9 ns | schematic | CI |
-| comparator offset, 8 seeds at each corner | (reported) | -0.885 to +0.855 uA | schematic | CI |
-| smallest phase margin (front end and common-mode loops) | at least 45 deg | 60.9 / 62.7 / 58.4 deg (tt / ss_cold / ff_hot) | schematic | CI |
-| front end start-up | at most 10 us | 3.63 / 4.70 / 3.35 us | schematic | CI |
-| largest npn13G2 collector-emitter voltage | 1.5 V | 0.75 / 0.82 / 0.62 V | schematic | CI |
-| calibration cycles from reset release, tt | at most 80 | 64 | schematic and logic | whole |
-| integrator gain error after calibration, tt | within 5 % | 1.6 % (code 14) | schematic and logic | whole |
-| integrator gain error before calibration, tt | (reported) | 3.6 % | schematic and logic | whole |
-| whole circuit, conversion at typical | at most 1 %FS | not measured: about 20 s of CPU a clock | schematic | see doc/cpu_budget.rst |
+| density error at -0.25, tt | at most 1 %FS | 0.375 %FS; the run at +0.25 stopped on the model's NaN at 4.83 us | schematic | sim |
+| rms swing of V1 / V2 at -0.25, tt | (printed) | 0.156 / 0.150 V | schematic | sim |
+| decision time at 0.2 uA beyond offset, with the replica's load, 8 seeds at each corner | at most 31 ns | 18.96 to 19.32 (tt), 18.59 to 18.91 (ss_cold), 19.93 to 20.23 (ff_hot) ns | schematic | sim |
+| comparator offset with the replica's load, 8 seeds at each corner | (reported) | -0.375 to +0.345 uA | schematic | sim |
+| smallest phase margin (front end and common-mode loops), tt | at least 45 deg | 61.4 deg | schematic | sim |
+| front end start-up, tt | at most 10 us | 3.48 us | schematic | sim |
+| largest npn13G2 collector-emitter voltage, tt | 1.5 V | 0.75 V | schematic | sim |
+| unit gm drift over -40 to 125 C (own row, printed) | | 1.9 / 2.7 / 1.8 % (tt / ss_cold / ff_hot) | schematic | converter bench, sim |
+| trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 12.2 to 13.5 (tt), 2.1 to 3.6 (ss_cold), 25.6 to 27.1 (ff_hot) | schematic | converter bench, sim |
+| replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0088 / 1.0119 / 1.0068 | schematic | replica bench, sim |
+| calibration cycles from reset release, tt | at most 80 | 64.5 | schematic and logic | whole |
+| integrator gain error after calibration, tt | within 5 % | 0.11 % (search codes 13 and 10, trim 12) | schematic and logic | whole |
+| integrator gain error before calibration, tt | (reported) | 4.0 %, an estimate from the trim table | schematic and logic | whole |
+| whole circuit, conversion at typical | at most 1 %FS | not measured: the system run stops on the model's NaN; 0.46 %FS over the 29 clocks it converted | schematic and logic | whole |
 
 The front end's own ratio d = (I_P - I_C)/(I_P + I_C) runs from -0.209 at -40 C through -0.029
 at 27 C to +0.207 at 125 C (tt process, from an operating-point sweep of the front end with its
-bench loads).
+bench loads, made on the first cut).
+
+## Supply current by cell
+
+The plan gives each cell a budget. The figures below are the current each cell takes at tt while
+converting, from one run of the whole circuit with an ammeter in each cell's supply feed and the
+controls held by sources (a scratch copy of the system deck, not kept in the repository), averaged
+over 24 converting clocks from 8.88 to 10.38 us; that run then stopped on the NaN described in
+doc/failures/pmos-impact-ionization-nan.md. Currents that one cell delivers as bias to another are
+counted where they are drawn from vdd.
+
+| cell | budget (plan) | from vdd at tt | note |
+|---|---|---|---|
+| front end | 30 uA | 31.2 uA of its own, 38.6 uA more delivered as bias | met for its own current |
+| both integrators with their seven converters | 80 uA | 59.8 uA from vdd plus 10.2 uA of front-end bias into the integrators and 18.2 uA into the converters, 88 uA in all | 10 % over; the converters' bias law (doc/failures/vcvcc-bias-law.md) sets it |
+| comparator | 25 uA | 32.1 uA of its own (46.8 uA from vdd, of which 17 uA feeds the tails of VCVCC_p and VCVCC_2 and 2.6 uA the DAC copy) | over; the common-mode sources and the edge timer add to the first cut's current |
+| feedback switch | 15 uA | 5.5 uA plus 5.1 uA of bias | met |
+| replica | 20 uA, off while converting | 0.1 uA while converting; about 65 uA while calibrating | over while calibrating (its quad cell and integrator run at full bias) |
+| level shifters | 5 uA | 6.2 uA | 24 % over, switching current of the clock path |
+| total | 155 uA planned, 320 uA limit | 188.2 uA | within the limit |
 
 ## Set-up
 
@@ -66,8 +88,8 @@ Verilog 13, Python 3.11 with numpy, scipy and pytest, GNU make, and `signoff`, t
 command of this workplace. The IHP SG13G2 kit must be at `$PDK_ROOT/ihp-sg13g2`.
 
 Run the whole circuit at typical; it prints its density, the front end's own ratio and the supply
-current among its figures. It takes hours of CPU for now, and runs with the long time limits of
-benches/whole_circuit.toml:
+current among its figures. It needs about an hour of CPU, runs with the long time limits of
+benches/whole_circuit.toml, and for now stops on the kit model's NaN before its end:
 
     make typical
 
