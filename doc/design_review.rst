@@ -79,7 +79,7 @@ each case and what is still to come.
      - 170 core-minutes in all; the first modulator deck measures CPU seconds per clock and every
        bench is sized from it.
      - cpu_s_per_clock printed by the modulator, system and calibration benches; figures in
-       doc/cpu_budget.rst. Not met yet: the whole circuit costs about 18 s of CPU a clock.
+       doc/cpu_budget.rst. Not met yet: the whole circuit costs about 6 s of CPU and 490 timepoints a clock.
    * - R2-1
      - gm*T/C follows sqrt(I)/C: slow passives at 125 C give about -19 % and fast passives at -40 C
        about +25 %, outside the -15 % to +17 % trim; sign-off only runs slow-cold and fast-hot,

@@ -36,8 +36,9 @@ pins run from the 1.2 V core supply.
 
 Each figure names the run that made it. Every figure so far comes from the schematic (no cell is
 drawn yet, and the model does not exist yet). "sim" is `signoff sim signoff/rontemp.toml BENCH
---corner CORNER` on the cells of commit 1879515 with the comparator's and switch's logic PMOS at
-0.8 um, and "whole" is `signoff sim benches/whole_circuit.toml calibration --corner tt` (long time
+--corner CORNER` on the cells of commit f390127 (at ss_cold and ff_hot, the converter and
+replica figures come from the same benches on the same converter, integrator and replica files,
+run before they were merged), and "whole" is `signoff sim benches/whole_circuit.toml calibration --corner tt` (long time
 limits) on the same cells with the comparator at minimum-length PMOS. What is not met or not
 measured stands in signoff/pending with its reason.
 
