@@ -94,3 +94,7 @@ stopped at limits of 3 and 1 minutes in signoff/rontemp.toml, because a system r
 52 minutes of CPU at tt and about 2 hours at ss_cold, and neither kind runs long without meeting
 the NaN. CI therefore stays above 170 core-minutes, and its whole-circuit rows stay open
 (``cpu-budget`` and the whole-circuit rows in signoff/pending).
+
+.ci/run on a clean clone of 8660a68 took 39.2 minutes on 8 cores and 303 CPU-minutes, above the
+240 that DR9 allows at most. Its modulator runs took 409 to 425 timepoints a clock, 1.69 to 1.74 s
+of CPU a clock at tt and ff_hot and 4.8 to 5.0 s at ss_cold.

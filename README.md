@@ -39,21 +39,23 @@ drawn yet, and the model does not exist yet). "sim" is `signoff sim signoff/ront
 --corner CORNER` on the cells of commit f390127 (at ss_cold and ff_hot, the converter and
 replica figures come from the same benches on the same converter, integrator and replica files,
 run before they were merged), and "whole" is `signoff sim benches/whole_circuit.toml calibration --corner tt` (long time
-limits) on the same cells with the comparator at minimum-length PMOS. What is not met or not
-measured stands in signoff/pending with its reason.
+limits) on the same cells with the comparator at minimum-length PMOS. "CI" is .ci/run on a clean
+clone of 8660a68, whose cells are those of f390127. What is not met or not measured stands in
+signoff/pending with its reason.
 
 | row (specification) | limit | figure | source | run |
 |---|---|---|---|---|
-| density error at -0.25, tt | at most 1 %FS | 0.375 %FS; the run at +0.25 stopped on the model's NaN at 4.83 us | schematic | sim |
+| density error at +0.25 / -0.25 | at most 1 %FS | (stopped on the model's NaN at 4.83 us) / 0.375 (tt), 0.19 / 0.3375 (ss_cold), 0.30 / 0.455 (ff_hot) %FS | schematic | CI |
+| density error, 4 mismatch seeds at tt | at most 1 %FS | 0.17 to 1.18 %FS; seed 1 misses at both ratios, seed 3 at +0.25 stopped on the NaN | schematic | CI |
 | rms swing of V1 / V2 at -0.25, tt | (printed) | 0.156 / 0.150 V | schematic | sim |
-| decision time at 0.2 uA beyond offset, with the replica's load, 8 seeds at each corner | at most 31 ns | 18.96 to 19.32 (tt), 18.59 to 18.91 (ss_cold), 19.93 to 20.23 (ff_hot) ns | schematic | sim |
-| comparator offset with the replica's load, 8 seeds at each corner | (reported) | -0.375 to +0.345 uA | schematic | sim |
-| smallest phase margin (front end and common-mode loops), tt | at least 45 deg | 61.4 deg | schematic | sim |
-| front end start-up, tt | at most 10 us | 3.48 us | schematic | sim |
+| decision time at 0.2 uA beyond offset, with the replica's load, 8 seeds at each corner | at most 31 ns | 18.59 to 20.23 ns | schematic | CI |
+| comparator offset with the replica's load, 8 seeds at each corner | (reported) | -0.375 to +0.345 uA | schematic | CI |
+| smallest phase margin (front end and common-mode loops) | at least 45 deg | 58.7 to 62.9 deg over the three corners | schematic | CI |
+| front end start-up | at most 10 us | 3.21 to 4.52 us over the three corners | schematic | CI |
 | largest npn13G2 collector-emitter voltage, tt | 1.5 V | 0.75 V | schematic | sim |
-| unit gm drift over -40 to 125 C (own row, printed) | | 1.9 / 2.7 / 1.8 % (tt / ss_cold / ff_hot) | schematic | converter bench, sim |
-| trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 12.2 to 13.5 (tt), 2.1 to 3.6 (ss_cold), 25.6 to 27.1 (ff_hot) | schematic | converter bench, sim |
-| replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0088 / 1.0119 / 1.0068 | schematic | replica bench, sim |
+| unit gm drift over -40 to 125 C (own row, printed) | | 1.75 to 2.70 % over the three corners | schematic | CI |
+| trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 2.07 to 27.1 over the three corners | schematic | CI |
+| replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0068 to 1.0119 over the three corners | schematic | CI |
 | calibration cycles from reset release, tt | at most 80 | 64.5 | schematic and logic | whole |
 | integrator gain error after calibration, tt | within 5 % | 0.11 % (search codes 13 and 10, trim 12) | schematic and logic | whole |
 | integrator gain error before calibration, tt | (reported) | 4.0 %, an estimate from the trim table | schematic and logic | whole |
