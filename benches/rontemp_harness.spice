@@ -1,6 +1,11 @@
 * Whole-circuit harness: supplies from zero, pins, calibration logic by d_cosim, rontemp
 
 .include spice/rontemp.spice
+
+* KLU rather than Sparse 1.3: the start-up costs about 40% less, and Sparse stopped
+* the deck on a NaN one clock after the clock started.
+.options klu
+
 .param tclk=62.5n tramp=2u tstartup=10u
 .param trelease={tramp+tstartup}
 .csparam tclk={tclk}

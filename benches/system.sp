@@ -2,10 +2,6 @@ rontemp whole from a supply ramp: start-up, calibration by the logic, 400 clocks
 
 .include benches/rontemp_harness.spice
 
-* KLU rather than Sparse 1.3: the start-up costs about 40% less, and Sparse stopped
-* the deck on a NaN one clock after the clock started.
-.options klu
-
 .control
 * Keep the analog truncation-error tolerance of the modulator deck: with A
 * devices in the deck ngspice would otherwise lower trtol from 7 to 1.

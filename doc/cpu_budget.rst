@@ -57,9 +57,10 @@ What changed
   KLU, which makes the start-up about 40 % cheaper.
 - The trim capacitors are one cmim instance a bit instead of 190 unit instances, each of which had
   added a node behind 55 mOhm.
-- The stops with "timestep too small" are traced to a NaN from the kit's hv PMOS model
-  (doc/failures/pmos-impact-ionization-nan.md). The logic PMOS of the comparator and the switch are
-  now 0.8 um long, which made the stops rarer but has not removed them.
+- The stops with "timestep too small" are traced to a Newton divergence in the comparator's
+  self-timed transitions, which the kit's PSP model turns into a NaN above about 1e4 V and which
+  then stays in every retry (doc/failures/transient-newton-divergence.md). A tighter truncation
+  tolerance (trtol 1) makes the stops rarer but doubles the points, so it is not used.
 
 Where the points go
 -------------------
@@ -83,6 +84,14 @@ A 5 ns step cap in the modulator deck was checked against ``tran 1n`` over a who
 over the 2 % that the accuracy check allows, and it saved only 7 % of the points. The deck keeps
 ``tran 1n``. Runs at the default reltol stopped on the NaN within 2 us at tt (both held ratios,
 ``signoff sim`` with a copy of the configuration at reltol=1e-3), so the tolerance stays at 1e-4.
+
+We also checked reltol=1e-3 with trtol=1 against the CI run at reltol=1e-4 (modulator at tt, ratio
+-0.25, a scratch copy of the deck): the density error was 0.3725 against 0.375 %FS, V1's rms
+0.1566 against 0.1565 V, V2's rms 0.1536 against 0.1496 V (2.6 %, over the 2 % allowed), with 367
+against 417 timepoints and 1.29 against 1.67 s of CPU a clock. The same setting at ratio +0.25
+stopped on the divergence at 3.0 us, and in 3 us stress runs it stopped about once in 50 us of
+simulated time, where reltol=1e-4 stops about once in 190 us in CI. It is neither accurate
+enough nor safer, so the decks keep reltol=1e-4.
 
 CI
 --

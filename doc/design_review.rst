@@ -128,9 +128,10 @@ the first cut"). Its findings and where each stands:
      - Level shifter that retimes only the window bounds (170 transistors instead of 244), logic
        clocked from the digital clock that drives the pin, only the bridges the logic needs, trtol
        kept at 7 beside the XSPICE devices, KLU, merged trim capacitors. The cause of "timestep too
-       small" is found: a NaN from the kit's hv PMOS model in its impact-ionisation branch
-       (doc/failures/pmos-impact-ionization-nan.md). Logic PMOS are now 0.8 um long, which lowered
-       how often it strikes but did not remove it.
+       small" is found: Newton diverges where a high-gain stage of the comparator is fed by a slow
+       node inside a long step, the kit's PSP model returns a NaN above about 1e4 V, and ngspice
+       retries from the diverged iterate (doc/failures/transient-newton-divergence.md). Logic PMOS
+       are now 0.8 um long, which lowered how often it strikes but did not remove it.
      - Every clocked deck prints timepoints and CPU a clock. Not met: the modulator takes about 400
        timepoints a clock against 70, and the whole circuit about 490 against 100
        (doc/cpu_budget.rst); listed as pending.

@@ -70,8 +70,8 @@ bench loads, made on the first cut).
 The plan gives each cell a budget. The figures below are the current each cell takes at tt while
 converting, from one run of the whole circuit with an ammeter in each cell's supply feed and the
 controls held by sources (a scratch copy of the system deck, not kept in the repository), averaged
-over 24 converting clocks from 8.88 to 10.38 us; that run then stopped on the NaN described in
-doc/failures/pmos-impact-ionization-nan.md. Currents that one cell delivers as bias to another are
+over 24 converting clocks from 8.88 to 10.38 us; that run then stopped on the Newton divergence described in
+doc/failures/transient-newton-divergence.md. Currents that one cell delivers as bias to another are
 counted where they are drawn from vdd.
 
 | cell | budget (plan) | from vdd at tt | note |
