@@ -1,9 +1,8 @@
 .subckt rontemp_comparator vdd vss clk cp cn d db ib
 
 * SWITCHING PMOS
-* Logic PMOS are 0.8 um long, not the 0.4 um minimum. At minimum length the kit's PMOS model
-* returned a NaN from its impact-ionisation branch while a device turned on against the full
-* supply, and the transient stopped with "timestep too small".
+* Logic PMOS are 0.8 um long, not the 0.4 um minimum. The slower edges made the transient's
+* Newton divergence, which ends in "timestep too small", rarer in the decision bench.
 
 * BIAS
 XMbias0 ib ib vss vss sg13_hv_nmos w=4u l=4u  $ diode for 5 uA, long for mirror matching

@@ -45,8 +45,8 @@ signoff/pending with its reason.
 
 | row (specification) | limit | figure | source | run |
 |---|---|---|---|---|
-| density error at +0.25 / -0.25 | at most 1 %FS | (stopped on the model's NaN at 4.83 us) / 0.375 (tt), 0.19 / 0.3375 (ss_cold), 0.30 / 0.455 (ff_hot) %FS | schematic | CI |
-| density error, 4 mismatch seeds at tt | at most 1 %FS | 0.17 to 1.18 %FS; seed 1 misses at both ratios, seed 3 at +0.25 stopped on the NaN | schematic | CI |
+| density error at +0.25 / -0.25 | at most 1 %FS | (stopped on the transient's divergence at 4.83 us) / 0.375 (tt), 0.19 / 0.3375 (ss_cold), 0.30 / 0.455 (ff_hot) %FS | schematic | CI |
+| density error, 4 mismatch seeds at tt | at most 1 %FS | 0.17 to 1.18 %FS; seed 1 misses at both ratios, seed 3 at +0.25 stopped on the same divergence | schematic | CI |
 | rms swing of V1 / V2 at -0.25, tt | (printed) | 0.156 / 0.150 V | schematic | sim |
 | decision time at 0.2 uA beyond offset, with the replica's load, 8 seeds at each corner | at most 31 ns | 18.59 to 20.23 ns | schematic | CI |
 | comparator offset with the replica's load, 8 seeds at each corner | (reported) | -0.375 to +0.345 uA | schematic | CI |
@@ -59,7 +59,7 @@ signoff/pending with its reason.
 | calibration cycles from reset release, tt | at most 80 | 64.5 | schematic and logic | whole |
 | integrator gain error after calibration, tt | within 5 % | 0.11 % (search codes 13 and 10, trim 12) | schematic and logic | whole |
 | integrator gain error before calibration, tt | (reported) | 4.0 %, an estimate from the trim table | schematic and logic | whole |
-| whole circuit, conversion at typical | at most 1 %FS | not measured: the system run stops on the model's NaN; 0.46 %FS over the 29 clocks it converted | schematic and logic | whole |
+| whole circuit, conversion at typical | at most 1 %FS | not measured: the system run stops on the transient's divergence; 0.46 %FS over the 29 clocks it converted | schematic and logic | whole |
 
 The front end's own ratio d = (I_P - I_C)/(I_P + I_C) runs from -0.209 at -40 C through -0.029
 at 27 C to +0.207 at 125 C (tt process, from an operating-point sweep of the front end with its
@@ -92,7 +92,7 @@ command of this workplace. The IHP SG13G2 kit must be at `$PDK_ROOT/ihp-sg13g2`.
 
 Run the whole circuit at typical; it prints its density, the front end's own ratio and the supply
 current among its figures. It needs about an hour of CPU, runs with the long time limits of
-benches/whole_circuit.toml, and for now stops on the kit model's NaN before its end:
+benches/whole_circuit.toml, and for now stops on the transient's divergence before its end:
 
     make typical
 

@@ -58,7 +58,14 @@ still stops.
 ## Fix
 
 Not complete. A tighter truncation tolerance makes the stops rarer at about twice the points, so
-it is not a fix within the simulation budget. The comparator has to start every self-timed
+it is not a fix within the simulation budget. Three reworks of the comparator were tried and
+recorded, and none lowered the stops beyond the spread that a mere change of netlist order gives
+(4 and 5 of 8 for the same circuit): the phase detectors (comparator-phase-detector-steps.md), the
+second stage, RS latch, reset logic and flip-flop (comparator-regeneration-stops.md), and a
+release and evaluation closer to the edge (comparator-early-release.md). They agree on where the
+runs stop: the truncation control sees no curvature on an evenly moving node, so the step grows
+to 0.5 to 1 ns, and the next stage then switches inside one step. Sharper crossings alone do not
+help; the step has to be short before each crossing begins. The comparator has to start every self-timed
 transition with an edge that the truncation control sees: a node that feeds a high-gain stage
 must already move at several volts a nanosecond, or the stage's gain must stay bounded until it
 does, and a regenerative loop must resolve quickly once started, with few high-gain stages after
