@@ -138,6 +138,8 @@ let err_x1_worst = 0
 let err_x2_worst = 0
 let err_x3_worst = 0
 let tail_low = 10
+let k_cold = 0
+let k_hot = 0
 
 * OPERATING POINT AND THREE TRIM CODES AT EACH TEMPERATURE
 echo "temp_c gm_us k_unit code_needed err_x1_pct err_x2_pct err_x3_pct icm_ua tail_v c_node_pf c_code0_pf step_ff"
@@ -208,6 +210,12 @@ foreach tc -40 -15 0 27 50 75 100 125
   if abs(err_x3) > abs(const.err_x3_worst)
     let const.err_x3_worst = err_x3
   end
+  if $tc = -40.0
+    let const.k_cold = k_unit
+  end
+  if $tc = 125.0
+    let const.k_hot = k_unit
+  end
   if $tc = 27.0
     let const.gm_27 = gm_us
     let const.k_27 = k_unit
@@ -224,6 +232,14 @@ end
 setplot const
 let gm_drift_pct = 100*(gm_high - gm_low)/gm_27
 let step_pct_code0 = 100*step_27/(1000*c0_27)
+
+* Gain error with the code stored at one temperature, read at another
+* Calibration may run anywhere in the range, so the row takes the worst pair; the pair of
+* extremes is printed beside it.
+let gain_drift_pct = 100*(k_high/k_low - 1)
+let drift_up = 100*abs(k_hot/k_cold - 1)
+let drift_down = 100*abs(k_cold/k_hot - 1)
+let gain_drift_extremes_pct = max(drift_up, drift_down)
 echo "gm_unit_us = $&gm_27"
 echo "gm_unit_low_us = $&gm_low"
 echo "gm_unit_high_us = $&gm_high"
@@ -231,6 +247,8 @@ echo "gm_drift_pct = $&gm_drift_pct"
 echo "gain_a_27 = $&k_27"
 echo "gain_a_low = $&k_low"
 echo "gain_a_high = $&k_high"
+echo "gain_drift_pct = $&gain_drift_pct"
+echo "gain_drift_extremes_pct = $&gain_drift_extremes_pct"
 echo "code_needed_low = $&code_low"
 echo "code_needed_high = $&code_high"
 echo "c_node_pf = $&c_27"

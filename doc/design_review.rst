@@ -97,8 +97,9 @@ each case and what is still to come.
      - high
      - Flat-gm bias as in R2-1. The converter bench prints the unit's gm drift over -40 to 125 C;
        with ss devices and bcs passives it is still 8.0 %, cause not found.
-     - The gain check at the opposite temperature extreme with the stored code, as a row of the
-       project's own configuration, is still to come and listed as pending.
+     - Row gain_drift of the project's configuration (converter bench): the integrator gain error
+       with the code stored at any temperature from -40 to 125 C, read at any other, at most 0.5 %
+       (what the plan's calibration budget leaves of the 5 % limit). Not met: 1.92 % at tt.
    * - R2-3
      - The 1.5 V collector-emitter limit of the npn13G2 was printed by the startup bench but never
        judged.
