@@ -107,3 +107,8 @@ the NaN. CI therefore stays above 170 core-minutes, and its whole-circuit rows s
 .ci/run on a clean clone of 8660a68 took 39.2 minutes on 8 cores and 303 CPU-minutes, above the
 240 that DR9 allows at most. Its modulator runs took 409 to 425 timepoints a clock, 1.69 to 1.74 s
 of CPU a clock at tt and ff_hot and 4.8 to 5.0 s at ss_cold.
+
+On a clean clone of 4562add, .ci/run took 42.2 minutes, and both ss_cold modulator runs ran into
+the bench's 40-minute limit without a figure. With all eight cores busy an ss_cold run needs
+about 40 minutes of CPU, so the limit is now 60 minutes; the run is bounded by its 456 clocks, and
+the limit only catches a hung run.

@@ -54,7 +54,7 @@ signoff/pending with its reason.
 | front end start-up | at most 10 us | 3.21 to 4.52 us over the three corners | schematic | CI |
 | largest npn13G2 collector-emitter voltage, tt | 1.5 V | 0.75 V | schematic | sim |
 | unit gm drift over -40 to 125 C (own row, printed) | | 1.75 to 2.70 % over the three corners | schematic | CI |
-| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 1.92 % at tt | schematic | sim |
+| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 1.74 to 2.58 % over the three corners | schematic | CI of 4562add |
 | trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 2.07 to 27.1 over the three corners | schematic | CI |
 | replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0068 to 1.0119 over the three corners | schematic | CI |
 | calibration cycles from reset release, tt | at most 80 | 64.5 | schematic and logic | whole |
