@@ -112,3 +112,7 @@ On a clean clone of 4562add, .ci/run took 42.2 minutes, and both ss_cold modulat
 the bench's 40-minute limit without a figure. With all eight cores busy an ss_cold run needs
 about 40 minutes of CPU, so the limit is now 60 minutes; the run is bounded by its 456 clocks, and
 the limit only catches a hung run.
+
+The flow bench runs once, not at each corner. ``make flow`` on one thread took 72 s of wall time
+and 75 s of CPU for the whole flow, both timing sessions and the final routing check, which adds
+little more than a minute to CI.

@@ -61,6 +61,8 @@ signoff/pending with its reason.
 | integrator gain error after calibration, tt | within 5 % | 0.11 % (search codes 13 and 10, trim 12) | schematic and logic | whole |
 | integrator gain error before calibration, tt | (reported) | 4.0 %, an estimate from the trim table | schematic and logic | whole |
 | whole circuit, conversion at typical | at most 1 %FS | not measured: the system run stops on the transient's divergence; 0.46 %FS over the 29 clocks it converted | schematic and logic | whole |
+| worst setup / hold slack of the calibration logic, routed, slow and fast corners with a 5 % derate | at least 0 | 5.858 / 0.258 ns | logic | make flow |
+| routing violations of the calibration logic | 0 | 0 | logic | make flow |
 
 The front end's own ratio d = (I_P - I_C)/(I_P + I_C) runs from -0.209 at -40 C through -0.029
 at 27 C to +0.207 at 125 C (tt process, from an operating-point sweep of the front end with its
@@ -88,8 +90,9 @@ counted where they are drawn from vdd.
 ## Set-up
 
 The project needs these tools on the PATH: ngspice 45 (with d_cosim and Icarus support), Icarus
-Verilog 13, Python 3.11 with numpy, scipy and pytest, GNU make, and `signoff`, the sign-off
-command of this workplace. The IHP SG13G2 kit must be at `$PDK_ROOT/ihp-sg13g2`.
+Verilog 13, Python 3.11 with numpy, scipy and pytest, GNU make, OpenROAD with Yosys and KLayout,
+and `signoff`, the sign-off command of this workplace. The IHP SG13G2 kit must be at
+`$PDK_ROOT/ihp-sg13g2`, and the OpenROAD flow scripts at `$FLOW_HOME`.
 
 Run the whole circuit at typical; it prints its density, the front end's own ratio and the supply
 current among its figures. It needs about an hour of CPU, runs with the long time limits of
@@ -100,6 +103,12 @@ benches/whole_circuit.toml, and for now stops on the transient's divergence befo
 Pass the tests:
 
     make test
+
+Run the calibration logic through the kit's stock OpenROAD flow, with its work folders in
+build/flow. It prints the worst slack over the slow and fast corners, the routing violations and
+its own run time, and the flow bench of the sign-off runs the same target:
+
+    make flow
 
 ## Sign-off
 
@@ -115,6 +124,7 @@ configuration in signoff/ and prints signoff/pending.
 |---|---|
 | spice/ | one subcircuit a leaf block; rontemp_modulator.spice and rontemp.spice wire them |
 | rtl/ | calibration logic and its vector wrapper for d_cosim |
+| flow/ | configuration, constraints and Tcl of the OpenROAD flow for the calibration logic |
 | benches/ | ngspice decks of the benches, and the whole-circuit harness |
 | rontemp/ | measurement code run after the decks (density, ratio, gain, timing) |
 | tests/ | pytest tests of the measurement code; planted faults in tests/faults |
