@@ -1,0 +1,182 @@
+// Real-number model of the rontemp modulator loop and calibration replica, clocked at 16 MHz.
+
+`timescale 1ns / 1ps
+
+module rontemp_loop #(
+  // signal scaling and clock (plan, signal scaling)
+  parameter real PERIOD_NS    = 62.5,
+  parameter real I_REF        = 10e-6,
+  parameter real INPUT_RATIO  = 0.0,      // (I_P - I_C) / I_ref held by the front end
+  parameter real PREDICTION_A = 0.5,
+
+  // one converter unit: VCVCC_a has four, VCVCC_2 two, VCVCC_p one, the replica four (plan)
+  parameter real GM_UNIT      = 6.25e-6,
+
+  // trimmed capacitance of integrator 1 with its loads at tt (integrator cell, trim table)
+  parameter real C_FIXED      = 2.507e-12,
+  parameter real C_STEP       = 43.3e-15,
+  parameter real REPLICA_SHORT_STEPS = 0.5,   // replica capacitor below the main ones (replica cell)
+
+  // comparator (plan, timing; offset as referred to cp - cn)
+  parameter real OFFSET       = 0.0,
+  parameter real DECIDE_NS    = 25.0,
+  parameter int  SEED         = 1
+) (
+  input  logic       clk,
+  input  logic       rst_int,
+  input  logic       run,
+  input  logic       rep_rst,
+  input  logic       rep_int,
+  input  logic       rep_conn,
+  input  logic       swap,
+  input  logic       cal_en,
+  input  logic [4:0] trim,
+  output logic       bit_d
+);
+
+  localparam real T = PERIOD_NS * 1e-9;
+  localparam real SCALE = 0.25;               // comparator's DAC copy, s*I_ref
+
+  // LEVEL SHIFTERS
+  // The window controls are retimed on the rising edge in the vdd domain, so the replica sees
+  // them one clock after the logic set them. The trim and cal_en are shifted only.
+  logic rst_int_v, run_v, rep_rst_v, rep_int_v, rep_conn_v, swap_v;
+  logic rep_conn_before;                      // connected in the clock before, inputs precharged
+
+  always_ff @(posedge clk) begin
+    rst_int_v       <= rst_int;
+    run_v           <= run;
+    rep_rst_v       <= rep_rst;
+    rep_int_v       <= rep_int;
+    rep_conn_v      <= rep_conn;
+    swap_v          <= swap;
+    rep_conn_before <= rep_conn_v;
+  end
+
+  // CAPACITOR ARRAYS
+  function automatic real capacitance(input logic [4:0] code, input real fixed);
+    capacitance = fixed + C_STEP * code;
+  endfunction
+
+  real c_main, c_replica;
+  always @* begin
+    c_main    = capacitance(trim, C_FIXED);
+    c_replica = capacitance(trim, C_FIXED - REPLICA_SHORT_STEPS * C_STEP);
+  end
+
+  // IDEAL CODE
+  // The gain target 2*gm*T/C = 1 with the replica's four units, rounded to the nearest main code.
+  function automatic real ideal_position();
+    ideal_position = (2.0 * 4.0 * GM_UNIT * T - C_FIXED) / C_STEP;
+  endfunction
+
+  function automatic int ideal_code();
+    real position;
+    position = ideal_position();
+    if (position < 0.0) ideal_code = 0;
+    else if (position > 31.0) ideal_code = 31;
+    else ideal_code = int'(position);       // rounds to nearest
+  endfunction
+
+  // SEARCH CODES
+  // The code each search must end at: the largest one at which the replica, integrating I_ref/2
+  // for two clocks, still reads the gain as high. The offset adds in the first search and
+  // subtracts in the second, where the comparator inputs are swapped.
+  function automatic logic gain_high(input int code, input real offset_sign);
+    real v_end;
+    v_end = 0.5 * I_REF * 2.0 * T / capacitance(code[4:0], C_FIXED - REPLICA_SHORT_STEPS * C_STEP);
+    gain_high = 4.0 * GM_UNIT * v_end - 0.5 * I_REF + offset_sign * OFFSET > 0.0;
+  endfunction
+
+  function automatic int search_code(input real offset_sign);
+    search_code = 0;
+    for (int code = 1; code < 32; code++)
+      if (gain_high(code, offset_sign)) search_code = code;
+  endfunction
+
+  // REPLICA INTEGRATOR
+  // A trim segment switched off keeps its charge on its floating bottom plate and brings it
+  // back when it is switched on again. Only the replica reset clears it, so a code that moves
+  // after the reset has ended carries old charge into the integration.
+  real v_replica = 0.0;
+  real held [0:4];                            // charge of a switched-off segment, as a voltage
+  logic [4:0] trim_before = 5'd0;
+
+  always @(trim) begin
+    real charge, total;
+    charge = capacitance(trim_before, C_FIXED - REPLICA_SHORT_STEPS * C_STEP) * v_replica;
+    total  = C_FIXED - REPLICA_SHORT_STEPS * C_STEP;
+    for (int index = 0; index < 5; index++) begin
+      if (trim[index]) begin
+        total += C_STEP * (1 << index);
+        if (!trim_before[index]) charge += C_STEP * (1 << index) * held[index];
+      end else if (trim_before[index]) begin
+        held[index] = v_replica;
+      end
+    end
+    v_replica   = charge / total;
+    trim_before = trim;
+  end
+
+  // MAIN INTEGRATORS
+  real v1 = 0.0;
+  real v2 = 0.0;
+  real d  = 0.0;                              // feedback switch, +1 or -1 while running
+
+  // CLOCK PERIOD
+  // Each rising edge closes the period that ended, with the controls and switch position that
+  // held through it, and then moves the switch to the flip-flop's decision.
+  logic q = 1'b0;                             // RS latch
+
+  always @(posedge clk) begin
+    real i_input;
+    i_input = INPUT_RATIO * I_REF;
+
+    if (rst_int_v) begin
+      v1 = 0.0;
+      v2 = 0.0;
+    end else begin
+      // V1 ramps through the period, so integrator 2 takes its mean
+      v2 += (4.0 * GM_UNIT * (v1 + 0.5 * (i_input - d * I_REF) * T / c_main) - d * I_REF) * T / c_main;
+      v1 += (i_input - d * I_REF) * T / c_main;
+    end
+
+    if (rep_rst_v) begin
+      v_replica = 0.0;
+      for (int index = 0; index < 5; index++)
+        if (trim[index]) held[index] = 0.0;
+    end else if (rep_int_v) begin
+      v_replica += 0.5 * I_REF * T / c_replica;
+    end
+
+    bit_d <= q;
+    d = run ? (q ? 1.0 : -1.0) : 0.0;         // run is the value run_v takes at this edge
+  end
+
+  // COMPARATOR
+  // It samples just after the edge, once the retimed controls and the trim have moved. The
+  // replica term counts only after a clock of precharge; a comparison with no input decides at
+  // random, so a decision read at the wrong clock is noise.
+  real i_loop, i_replica, i_compare;
+  int  seed = SEED;
+
+  always @(posedge clk) begin
+    logic decision;
+    #0.01;
+
+    i_loop = GM_UNIT * v1 + 2.0 * GM_UNIT * v2 - SCALE * d * I_REF;
+    i_replica = 4.0 * GM_UNIT * v_replica - 0.5 * I_REF;
+    if (swap_v) i_replica = -i_replica;
+
+    i_compare = OFFSET;
+    if (run_v) i_compare += i_loop;
+    if (rep_conn_v && rep_conn_before) i_compare += i_replica;
+
+    if (i_compare == 0.0 || (rep_conn_v && !rep_conn_before))
+      decision = $urandom(seed) & 1;
+    else
+      decision = i_compare > 0.0;
+    q <= #(DECIDE_NS - 0.01) decision;
+  end
+
+endmodule
