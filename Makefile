@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all rtl test clean typical signoff crossings
+.PHONY: all rtl test logic clean typical signoff crossings
 
 all: rtl
 
@@ -15,6 +15,11 @@ $(BUILD)/rontemp_cal.vvp: rtl/rontemp_cal_cosim.sv rtl/rontemp_cal.sv
 # TESTS
 test: rtl
 	$(PYTHON) -m pytest -q tests
+
+# CALIBRATION LOGIC
+# Reset test and self-checking bench in Icarus, around the loop model.
+logic:
+	$(PYTHON) -m rontemp.logic
 
 # WHOLE CIRCUIT AT TYPICAL
 # Several hours of CPU: the whole circuit costs about 18 s a clock.
