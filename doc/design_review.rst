@@ -30,8 +30,8 @@ each case and what is still to come.
      - high
      - Trim range -15 % to +17 % in steps of at most 1.4 %; replica capacitor half a step smaller so
        that each search rounds.
-     - Calibration bench (gain_error_pct) at every corner and 8 seeds; logic bench case half a step
-       from a threshold is pending.
+     - Calibration bench (gain_error_pct) at every corner and 8 seeds; logic bench cases at 9.4 and
+       9.6 codes, half a step from a threshold either side (logic.bench_failures).
    * - DR3
      - A full-size replica integrating I_ref was compared with the comparator's quarter-scale
        reference, so the search ran to the end of the range.
@@ -53,7 +53,9 @@ each case and what is still to come.
      - high
      - Six clocks a bit; the decision is read at the end of the next bit's second reset clock, so
        the new code sits on the capacitors for a whole reset clock.
-     - Calibration bench (cal_cycles, gain_error_pct); logic bench check of the order is pending.
+     - Calibration bench (cal_cycles, gain_error_pct); the logic bench fails any code that reaches
+       the replica outside its reset, and the planted fault that shortens the reset to one clock
+       is caught by it.
    * - DR6
      - The replica integrated for the width of a level-shifted pulse; 1.25 ns of rise/fall skew is
        1 % of gain at ss_cold.

@@ -34,13 +34,14 @@ pins run from the 1.2 V core supply.
 
 ## Results
 
-Each figure names the run that made it. Every figure so far comes from the schematic (no cell is
-drawn yet, and the model does not exist yet). "sim" is `signoff sim signoff/rontemp.toml BENCH
+Each figure names the run that made it. Every circuit figure so far comes from the schematic (no
+cell is drawn yet, and the model serves only the logic bench so far). "sim" is `signoff sim signoff/rontemp.toml BENCH
 --corner CORNER` on the cells of commit f390127 (at ss_cold and ff_hot, the converter and
 replica figures come from the same benches on the same converter, integrator and replica files,
 run before they were merged), and "whole" is `signoff sim benches/whole_circuit.toml calibration --corner tt` (long time
 limits) on the same cells with the comparator at minimum-length PMOS. "CI" is .ci/run on a clean
-clone of 8660a68, whose cells are those of f390127. What is not met or not measured stands in
+clone of 8660a68, whose cells are those of f390127. "logic" is `signoff sim signoff/rontemp.toml logic
+--corner tt` (Icarus, on the RTL and model of this branch). What is not met or not measured stands in
 signoff/pending with its reason.
 
 | row (specification) | limit | figure | source | run |
@@ -59,12 +60,44 @@ signoff/pending with its reason.
 | replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0068 to 1.0119 over the three corners | schematic | CI |
 | calibration cycles from reset release, tt | at most 80 | 64.5 | schematic and logic | whole |
 | integrator gain error after calibration, tt | within 5 % | 0.11 % (search codes 13 and 10, trim 12) | schematic and logic | whole |
+| calibration logic bench around the loop model (9 cases) | 0 failures | 0 | model and logic | logic |
+| outputs of the calibration logic unknown after reset | 0 | 0 of 14 | logic | logic |
 | integrator gain error before calibration, tt | (reported) | 4.0 %, an estimate from the trim table | schematic and logic | whole |
 | whole circuit, conversion at typical | at most 1 %FS | not measured: the system run stops on the transient's divergence; 0.46 %FS over the 29 clocks it converted | schematic and logic | whole |
 
 The front end's own ratio d = (I_P - I_C)/(I_P + I_C) runs from -0.209 at -40 C through -0.029
 at 27 C to +0.207 at 125 C (tt process, from an operating-point sweep of the front end with its
 bench loads, made on the first cut).
+
+## Calibration logic and loop model
+
+model/rontemp_loop.sv is a real-number model clocked at 16 MHz. It holds the level shifters' one-clock
+retiming of the window controls, the replica integrator with the main trim array less half a step,
+the replica's four converter units compared with I_ref/2 through a comparator with an offset and a
+25 ns decision, the retiming flip-flop, and the main loop (both integrators on the trimmed capacitor,
+the prediction sum and the feedback switch). A trim segment that is switched off keeps its charge
+and brings it back when it is switched on, so a code that moves after the replica reset gives a
+wrong comparison. A comparison with no settled input decides at random from a fixed seed. Its
+parameters are the plan's nominal values and the tt values of the integrator and replica cells. The
+front end, noise, compression and the corners' parameters are not in it yet.
+
+The logic bench (benches/cal_bench.sv) runs rontemp_cal around the model in nine cases:
+
+| case | position of 2*gm*T/C = 1 (main codes) | offset | code expected |
+|---|---|---|---|
+| low end, nominal, high end | 2.0, 14.0, 27.0 | 0 | 2, 14, 27 |
+| half a step from a threshold | 9.4 and 9.6 | 0 | 9 and 10 |
+| odd code | 21.1 | 0 | 21 |
+| offset | 17.3 and 6.7 | +0.3 and -0.3 uA | 17 and 7, within one code |
+| reset in the middle of the second search | 5.0 | 0 | 5 |
+
+In every case the bench checks that cal_done comes within 80 clocks of the release of rst_n, that
+the first search ends at the model's code and the trim is the mean of both searches, that every new
+code reaches the replica in a clock in which its reset is asserted, that the replica integrates for
+two clocks a trial, and that after cal_done the controls stay in conversion and the density of dout
+is within 0.02 of the input ratio over 400 clocks. The reset test (benches/cal_reset.sv) holds rst_n
+low with the clock and the decision unknown, releases it between edges, and feeds random decisions
+from a fixed seed for 200 clocks while it looks for X or Z on all 14 output bits.
 
 ## Supply current by cell
 
@@ -101,6 +134,11 @@ Pass the tests:
 
     make test
 
+Run the reset test and the self-checking bench of the calibration logic, which print
+reset_unknowns and bench_failures:
+
+    make logic
+
 ## Sign-off
 
 `signoff run signoff/rontemp.toml` runs every bench at the three corners and the mismatch samples
@@ -115,7 +153,8 @@ configuration in signoff/ and prints signoff/pending.
 |---|---|
 | spice/ | one subcircuit a leaf block; rontemp_modulator.spice and rontemp.spice wire them |
 | rtl/ | calibration logic and its vector wrapper for d_cosim |
-| benches/ | ngspice decks of the benches, and the whole-circuit harness |
+| model/ | real-number SystemVerilog model of the loop and the calibration replica |
+| benches/ | ngspice decks of the benches, the whole-circuit harness, and the Icarus benches of the logic |
 | rontemp/ | measurement code run after the decks (density, ratio, gain, timing) |
 | tests/ | pytest tests of the measurement code; planted faults in tests/faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
