@@ -95,7 +95,7 @@ module cal_case #(
   // SEQUENCE
   task automatic release_and_wait(output int clocks);
     @(negedge clk);
-    #(-20.0 + PERIOD_NS / 2) rst_n = 1'b1;
+    #(PERIOD_NS / 2 - 20.0) rst_n = 1'b1;      // 20 ns before the edge
     clocks = 0;
     while (!cal_done && clocks < 2 * CAL_LIMIT) begin
       @(posedge clk);

@@ -3,21 +3,20 @@
 `timescale 1ns / 1ps
 
 module rontemp_loop #(
-  // signal scaling and clock (plan, signal scaling)
+  // clock and reference, from the plan's signal scaling
   parameter real PERIOD_NS    = 62.5,
   parameter real I_REF        = 10e-6,
   parameter real INPUT_RATIO  = 0.0,      // (I_P - I_C) / I_ref held by the front end
-  parameter real PREDICTION_A = 0.5,
 
-  // one converter unit: VCVCC_a has four, VCVCC_2 two, VCVCC_p one, the replica four (plan)
+  // one converter unit, a quarter of the plan's gm_a of 25 uS
   parameter real GM_UNIT      = 6.25e-6,
 
-  // trimmed capacitance of integrator 1 with its loads at tt (integrator cell, trim table)
+  // integrator 1 with its loads at tt, from the integrator cell and the trim table
   parameter real C_FIXED      = 2.507e-12,
   parameter real C_STEP       = 43.3e-15,
-  parameter real REPLICA_SHORT_STEPS = 0.5,   // replica capacitor below the main ones (replica cell)
+  parameter real REPLICA_SHORT_STEPS = 0.5,   // replica capacitor below the main ones, replica cell
 
-  // comparator (plan, timing; offset as referred to cp - cn)
+  // comparator offset (cp - cn) and decision time after the edge, from the plan's timing
   parameter real OFFSET       = 0.0,
   parameter real DECIDE_NS    = 25.0,
   parameter int  SEED         = 1
@@ -35,7 +34,14 @@ module rontemp_loop #(
 );
 
   localparam real T = PERIOD_NS * 1e-9;
-  localparam real SCALE = 0.25;               // comparator's DAC copy, s*I_ref
+
+  // CONVERTER UNITS
+  // With 4*gm*T/C = 0.5 after trim these counts give a = 0.5 and the comparator scale s = 1/4.
+  localparam real UNITS_A       = 4.0;        // VCVCC_a, V1 into integrator 2
+  localparam real UNITS_P       = 1.0;        // VCVCC_p, V1 into the comparator
+  localparam real UNITS_2       = 2.0;        // VCVCC_2, V2 into the comparator
+  localparam real UNITS_REPLICA = 4.0;
+  localparam real DAC_COPY      = 0.25;       // comparator's share of I_ref
 
   // LEVEL SHIFTERS
   // The window controls are retimed on the rising edge in the vdd domain, so the replica sees
@@ -67,7 +73,7 @@ module rontemp_loop #(
   // IDEAL CODE
   // The gain target 2*gm*T/C = 1 with the replica's four units, rounded to the nearest main code.
   function automatic real ideal_position();
-    ideal_position = (2.0 * 4.0 * GM_UNIT * T - C_FIXED) / C_STEP;
+    ideal_position = (2.0 * UNITS_REPLICA * GM_UNIT * T - C_FIXED) / C_STEP;
   endfunction
 
   function automatic int ideal_code();
@@ -85,7 +91,7 @@ module rontemp_loop #(
   function automatic logic gain_high(input int code, input real offset_sign);
     real v_end;
     v_end = 0.5 * I_REF * 2.0 * T / capacitance(code[4:0], C_FIXED - REPLICA_SHORT_STEPS * C_STEP);
-    gain_high = 4.0 * GM_UNIT * v_end - 0.5 * I_REF + offset_sign * OFFSET > 0.0;
+    gain_high = UNITS_REPLICA * GM_UNIT * v_end - 0.5 * I_REF + offset_sign * OFFSET > 0.0;
   endfunction
 
   function automatic int search_code(input real offset_sign);
@@ -129,7 +135,7 @@ module rontemp_loop #(
   logic q = 1'b0;                             // RS latch
 
   always @(posedge clk) begin
-    real i_input;
+    real i_input, v1_mean;
     i_input = INPUT_RATIO * I_REF;
 
     if (rst_int_v) begin
@@ -137,7 +143,8 @@ module rontemp_loop #(
       v2 = 0.0;
     end else begin
       // V1 ramps through the period, so integrator 2 takes its mean
-      v2 += (4.0 * GM_UNIT * (v1 + 0.5 * (i_input - d * I_REF) * T / c_main) - d * I_REF) * T / c_main;
+      v1_mean = v1 + 0.5 * (i_input - d * I_REF) * T / c_main;
+      v2 += (UNITS_A * GM_UNIT * v1_mean - d * I_REF) * T / c_main;
       v1 += (i_input - d * I_REF) * T / c_main;
     end
 
@@ -164,8 +171,9 @@ module rontemp_loop #(
     logic decision;
     #0.01;
 
-    i_loop = GM_UNIT * v1 + 2.0 * GM_UNIT * v2 - SCALE * d * I_REF;
-    i_replica = 4.0 * GM_UNIT * v_replica - 0.5 * I_REF;
+    // s*(I2 + a*I1 - d), the predicted next state of integrator 2
+    i_loop = UNITS_2 * GM_UNIT * v2 + UNITS_P * GM_UNIT * v1 - DAC_COPY * d * I_REF;
+    i_replica = UNITS_REPLICA * GM_UNIT * v_replica - 0.5 * I_REF;
     if (swap_v) i_replica = -i_replica;
 
     i_compare = OFFSET;
