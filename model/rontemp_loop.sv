@@ -16,8 +16,10 @@ module rontemp_loop #(
   parameter real C_STEP       = 43.3e-15,
   parameter real REPLICA_SHORT_STEPS = 0.5,   // replica capacitor below the main ones, replica cell
 
-  // comparator offset (cp - cn) and decision time after the edge, from the plan's timing
+  // comparator offset (cp - cn), from the plan's timing the decision time after the edge, and
+  // the release of the first stage at tt from the comparator's early-release note
   parameter real OFFSET       = 0.0,
+  parameter real SAMPLE_NS    = 13.3,
   parameter real DECIDE_NS    = 25.0,
   parameter int  SEED         = 1
 ) (
@@ -161,18 +163,27 @@ module rontemp_loop #(
   end
 
   // COMPARATOR
-  // It samples just after the edge, once the retimed controls and the trim have moved. The
-  // replica term counts only after a clock of precharge; a comparison with no input decides at
-  // random, so a decision read at the wrong clock is noise.
+  // It samples when its first stage is released, with the integrators ramped to that instant.
+  // The replica term counts only after a clock of precharge; a comparison with no input decides
+  // at random, so a decision read at the wrong clock is noise.
   real i_loop, i_replica, i_compare;
   int  seed = SEED;
 
   always @(posedge clk) begin
+    real t_sample, v1_sample, v2_sample;
     logic decision;
-    #0.01;
+    #(SAMPLE_NS);
+
+    t_sample  = SAMPLE_NS * 1e-9;
+    v1_sample = v1;
+    v2_sample = v2;
+    if (!rst_int_v) begin
+      v1_sample += (INPUT_RATIO - d) * I_REF * t_sample / c_main;
+      v2_sample += (UNITS_A * GM_UNIT * 0.5 * (v1 + v1_sample) - d * I_REF) * t_sample / c_main;
+    end
 
     // s*(I2 + a*I1 - d), the predicted next state of integrator 2
-    i_loop = UNITS_2 * GM_UNIT * v2 + UNITS_P * GM_UNIT * v1 - DAC_COPY * d * I_REF;
+    i_loop = UNITS_2 * GM_UNIT * v2_sample + UNITS_P * GM_UNIT * v1_sample - DAC_COPY * d * I_REF;
     i_replica = UNITS_REPLICA * GM_UNIT * v_replica - 0.5 * I_REF;
     if (swap_v) i_replica = -i_replica;
 
@@ -184,7 +195,7 @@ module rontemp_loop #(
       decision = $urandom(seed) & 1;
     else
       decision = i_compare > 0.0;
-    q <= #(DECIDE_NS - 0.01) decision;
+    q <= #(DECIDE_NS - SAMPLE_NS) decision;
   end
 
 endmodule

@@ -71,15 +71,16 @@ bench loads, made on the first cut).
 
 ## Calibration logic and loop model
 
-model/rontemp_loop.sv is a real-number model clocked at 16 MHz. It holds the level shifters' one-clock
-retiming of the window controls, the replica integrator with the main trim array less half a step,
-the replica's four converter units compared with I_ref/2 through a comparator with an offset and a
-25 ns decision, the retiming flip-flop, and the main loop (both integrators on the trimmed capacitor,
-the prediction sum and the feedback switch). A trim segment that is switched off keeps its charge
-and brings it back when it is switched on, so a code that moves after the replica reset gives a
-wrong comparison. A comparison with no settled input decides at random from a fixed seed. Its
-parameters are the plan's nominal values and the tt values of the integrator and replica cells. The
-front end, noise, compression and the corners' parameters are not in it yet.
+model/rontemp_loop.sv is a real-number model clocked at 16 MHz. It holds the level shifters'
+one-clock retiming of the window controls, the replica integrator on the main trim array less half
+a step, the replica's four converter units compared with I_ref/2, the comparator with its offset,
+its release 13.3 ns after the edge and its decision at 25 ns, the retiming flip-flop, and the main
+loop (both integrators on the trimmed capacitor, the prediction sum and the feedback switch). A trim
+segment that is switched off keeps its charge and brings it back when it is switched on, so a code
+that moves after the replica reset gives a wrong comparison. A comparison with no settled input
+decides at random from a fixed seed. The parameters are the plan's nominal values and the tt values
+of the integrator and replica cells. The front end, noise, compression and the corners' parameters
+are not in it yet.
 
 The logic bench (benches/cal_bench.sv) runs rontemp_cal around the model in nine cases:
 
