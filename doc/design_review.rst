@@ -30,8 +30,9 @@ each case and what is still to come.
      - high
      - Trim range -15 % to +17 % in steps of at most 1.4 %; replica capacitor half a step smaller so
        that each search rounds.
-     - Calibration bench (gain_error_pct) at every corner and 8 seeds; logic bench cases at 9.4 and
-       9.6 codes, half a step from a threshold either side (logic.bench_failures).
+     - Calibration bench (gain_error_pct) at every corner and 8 seeds; logic bench cases whose
+       ideal position is 9.4 and 9.6 codes, either side of the threshold between 9 and 10, where a
+       truncating search gives 9 for both (logic.bench_failures).
    * - DR3
      - A full-size replica integrating I_ref was compared with the comparator's quarter-scale
        reference, so the search ran to the end of the range.

@@ -87,7 +87,7 @@ The logic bench (benches/cal_bench.sv) runs rontemp_cal around the model in nine
 | case | position of 2*gm*T/C = 1 (main codes) | offset | code expected |
 |---|---|---|---|
 | low end, nominal, high end | 2.0, 14.0, 27.0 | 0 | 2, 14, 27 |
-| half a step from a threshold | 9.4 and 9.6 | 0 | 9 and 10 |
+| either side of a rounding threshold | 9.4 and 9.6 | 0 | 9 and 10 (a truncating search gives 9 for both) |
 | odd code | 21.1 | 0 | 21 |
 | offset | 17.3 and 6.7 | +0.3 and -0.3 uA | 17 and 7, within one code |
 | reset in the middle of the second search | 5.0 | 0 | 5 |
