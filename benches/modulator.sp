@@ -2,6 +2,10 @@ rontemp modulator at a held input ratio, front end replaced by bench sources
 
 .include spice/rontemp_modulator.spice
 
+* KLU rather than Sparse 1.3: the same solution at about 15 % less CPU at tt and a
+* third of the CPU at ss_cold, where Sparse's solve is slow
+.options klu
+
 .param tclk=62.5n trelease=1u nclk=440
 .param iunit=5u
 

@@ -57,6 +57,13 @@ What changed
   KLU, which makes the start-up about 40 % cheaper.
 - The trim capacitors are one cmim instance a bit instead of 190 unit instances, each of which had
   added a node behind 55 mOhm.
+- The modulator deck uses KLU instead of Sparse 1.3. Over the first 2 us at tt and ss_cold (ratio
+  -0.25, copies of the CI decks of 8660a68) the two solvers gave the same decisions and V1 and V2
+  within 51 uV, with the same iterations and timepoints, but Sparse took 132.7 s at ss_cold against
+  41.3 s with KLU, and 48.3 against 41.6 s at tt. ``signoff sim signoff/rontemp.toml modulator
+  --corner ss_cold --samples 0`` then took 1.49 and 1.50 s of CPU a clock (420 and 425 timepoints a
+  clock), against 4.57 to 4.80 s in CI with Sparse. The decision bench stays on Sparse: with KLU four
+  of its eight ss_cold runs found no operating point.
 - The stops with "timestep too small" are traced to a Newton divergence in the comparator's
   self-timed transitions, which the kit's PSP model turns into a NaN above about 1e4 V and which
   then stays in every retry (doc/failures/transient-newton-divergence.md). A tighter truncation

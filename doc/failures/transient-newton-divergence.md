@@ -50,6 +50,7 @@ source, which only gives a second trajectory). Counts are runs that stopped.
 | snap devices removed, 20 fF on the detector outputs | 7 of 8 | 180 |
 | timer resistor halved (release about 6 ns) | 6 of 8 | 180 |
 | snap gated by the timer (Schmitt stack) | 3 of 8, and one run found no operating point | 180 |
+| trapezoidal integration instead of Gear | 7 of 8, within 1.4 us | 130 |
 
 Earlier, at reltol 1e-4, the logic PMOS of the comparator and switch were lengthened from 0.4 to
 0.8 um; the decision bench then finished 24 of 24 runs against 5 of 8 before, but the modulator
