@@ -131,55 +131,53 @@ XRNrcp srcp vss vss rppd w=1u l=308u
 XMNrcc krc vnc srcc vss sg13_hv_nmos w=4u l=4u
 XRNrcc srcc vss vss rppd w=1u l=308u
 
-* PTAT BIAS OUTPUTS
-* Same unit as the core sources, 0.2 V in rppd
-* Each unit quad cell takes 0.41 I_P + 0.095 I_C, 2.5 uA at 27 C. The quads gm falls with
-* mobility and rises as I^0.62 in moderate inversion, so its bias must rise by 0.22 %/K,
-* two thirds of the PTAT slope. Both copies keep 0.2 V in rppd.
-XMQ0 ibq0 vgp sq0 vdd sg13_hv_pmos w=3.32u l=4u   ; 0.415 I_P
-XRQ0 vdd sq0 vss rppd w=1u l=383u
-XMQC0 ibq0 vgc sqc0 vdd sg13_hv_pmos w=0.76u l=4u  ; 0.095 I_C
-XRQC0 vdd sqc0 vss rppd w=0.5u l=808u
-XMQ1 ibq1 vgp sq1 vdd sg13_hv_pmos w=3.32u l=4u   ; 0.415 I_P
-XRQ1 vdd sq1 vss rppd w=1u l=383u
-XMQC1 ibq1 vgc sqc1 vdd sg13_hv_pmos w=0.76u l=4u  ; 0.095 I_C
-XRQC1 vdd sqc1 vss rppd w=0.5u l=808u
-XMQ2 ibq2 vgp sq2 vdd sg13_hv_pmos w=3.32u l=4u   ; 0.415 I_P
-XRQ2 vdd sq2 vss rppd w=1u l=383u
-XMQC2 ibq2 vgc sqc2 vdd sg13_hv_pmos w=0.76u l=4u  ; 0.095 I_C
-XRQC2 vdd sqc2 vss rppd w=0.5u l=808u
-XMQ3 ibq3 vgp sq3 vdd sg13_hv_pmos w=3.32u l=4u   ; 0.415 I_P
-XRQ3 vdd sq3 vss rppd w=1u l=383u
-XMQC3 ibq3 vgc sqc3 vdd sg13_hv_pmos w=0.76u l=4u  ; 0.095 I_C
-XRQC3 vdd sqc3 vss rppd w=0.5u l=808u
-XMQ4 ibq4 vgp sq4 vdd sg13_hv_pmos w=3.32u l=4u   ; 0.415 I_P
-XRQ4 vdd sq4 vss rppd w=1u l=383u
-XMQC4 ibq4 vgc sqc4 vdd sg13_hv_pmos w=0.76u l=4u  ; 0.095 I_C
-XRQC4 vdd sqc4 vss rppd w=0.5u l=808u
-XMQ5 ibq5 vgp sq5 vdd sg13_hv_pmos w=3.32u l=4u   ; 0.415 I_P
-XRQ5 vdd sq5 vss rppd w=1u l=383u
-XMQC5 ibq5 vgc sqc5 vdd sg13_hv_pmos w=0.76u l=4u  ; 0.095 I_C
-XRQC5 vdd sqc5 vss rppd w=0.5u l=808u
-XMQ6 ibq6 vgp sq6 vdd sg13_hv_pmos w=3.32u l=4u   ; 0.415 I_P
-XRQ6 vdd sq6 vss rppd w=1u l=383u
-XMQC6 ibq6 vgc sqc6 vdd sg13_hv_pmos w=0.76u l=4u  ; 0.095 I_C
-XRQC6 vdd sqc6 vss rppd w=0.5u l=808u
-XMQ7 ibq7 vgp sq7 vdd sg13_hv_pmos w=3.32u l=4u   ; 0.415 I_P
-XRQ7 vdd sq7 vss rppd w=1u l=383u
-XMQC7 ibq7 vgc sqc7 vdd sg13_hv_pmos w=0.76u l=4u  ; 0.095 I_C
-XRQC7 vdd sqc7 vss rppd w=0.5u l=808u
-XMQ8 ibq8 vgp sq8 vdd sg13_hv_pmos w=3.32u l=4u   ; 0.415 I_P
-XRQ8 vdd sq8 vss rppd w=1u l=383u
-XMQC8 ibq8 vgc sqc8 vdd sg13_hv_pmos w=0.76u l=4u  ; 0.095 I_C
-XRQC8 vdd sqc8 vss rppd w=0.5u l=808u
-XMQ9 ibq9 vgp sq9 vdd sg13_hv_pmos w=3.32u l=4u   ; 0.415 I_P
-XRQ9 vdd sq9 vss rppd w=1u l=383u
-XMQC9 ibq9 vgc sqc9 vdd sg13_hv_pmos w=0.76u l=4u  ; 0.095 I_C
-XRQC9 vdd sqc9 vss rppd w=0.5u l=808u
-XMQ10 ibq10 vgp sq10 vdd sg13_hv_pmos w=3.32u l=4u   ; 0.415 I_P
-XRQ10 vdd sq10 vss rppd w=1u l=383u
-XMQC10 ibq10 vgc sqc10 vdd sg13_hv_pmos w=0.76u l=4u  ; 0.095 I_C
-XRQC10 vdd sqc10 vss rppd w=0.5u l=808u
+* QUAD CELL BIAS LAW
+* Flat gm needs a unit bias that rises about as T^0.55 below 27 C and as T^0.95 above, which no
+* sum of I_P and I_C gives. Two clipped differences bend the PTAT term: each NMOS diode between vq
+* and its node passes the sink's excess over the source and nothing when the source wins.
+XMLA vq vcn kla vss sg13_hv_nmos w=4u l=1u
+XMNLA kla vnp sla vss sg13_hv_nmos w=3.79u l=4u     ; 0.473 I_P
+XRNLA sla vss vss rppd w=1u l=325u
+
+XMKW1 h1 vcn kw1 vss sg13_hv_nmos w=1u l=1u
+XMNW1 kw1 vnc sw1 vss sg13_hv_nmos w=1.18u l=4u     ; 0.148 I_C
+XRNW1 sw1 vss vss rppd w=0.5u l=520u
+XMPW1 h1 vgp spw1 vdd sg13_hv_pmos w=0.89u l=4u     ; 0.116 I_P, clips below about 90 C
+XRPW1 vdd spw1 vss rppd w=0.5u l=692u
+XMDW1 vq vq h1 vss sg13_hv_nmos w=2u l=1u
+
+XMKW2 h2 vcn kw2 vss sg13_hv_nmos w=1u l=1u
+XMNW2 kw2 vnp sw2 vss sg13_hv_nmos w=0.84u l=4u     ; 0.105 I_P
+XRNW2 sw2 vss vss rppd w=0.5u l=732u
+XMPW2 h2 vgc spw2 vdd sg13_hv_pmos w=0.70u l=4u     ; 0.091 I_C, clips above about 15 C
+XRPW2 vdd spw2 vss rppd w=0.5u l=886u
+XMDW2 vq vq h2 vss sg13_hv_nmos w=2u l=1u
+
+* Law diode and unit copies, 2.65 uA at 27 C with 0.2 V in rppd
+XMLD vq vq sld vdd sg13_hv_pmos w=4u l=4u
+XRLD vdd sld vss rppd w=1u l=290u
+XMQ0 ibq0 vq sq0 vdd sg13_hv_pmos w=4u l=4u
+XRQ0 vdd sq0 vss rppd w=1u l=290u
+XMQ1 ibq1 vq sq1 vdd sg13_hv_pmos w=4u l=4u
+XRQ1 vdd sq1 vss rppd w=1u l=290u
+XMQ2 ibq2 vq sq2 vdd sg13_hv_pmos w=4u l=4u
+XRQ2 vdd sq2 vss rppd w=1u l=290u
+XMQ3 ibq3 vq sq3 vdd sg13_hv_pmos w=4u l=4u
+XRQ3 vdd sq3 vss rppd w=1u l=290u
+XMQ4 ibq4 vq sq4 vdd sg13_hv_pmos w=4u l=4u
+XRQ4 vdd sq4 vss rppd w=1u l=290u
+XMQ5 ibq5 vq sq5 vdd sg13_hv_pmos w=4u l=4u
+XRQ5 vdd sq5 vss rppd w=1u l=290u
+XMQ6 ibq6 vq sq6 vdd sg13_hv_pmos w=4u l=4u
+XRQ6 vdd sq6 vss rppd w=1u l=290u
+XMQ7 ibq7 vq sq7 vdd sg13_hv_pmos w=4u l=4u
+XRQ7 vdd sq7 vss rppd w=1u l=290u
+XMQ8 ibq8 vq sq8 vdd sg13_hv_pmos w=4u l=4u
+XRQ8 vdd sq8 vss rppd w=1u l=290u
+XMQ9 ibq9 vq sq9 vdd sg13_hv_pmos w=4u l=4u
+XRQ9 vdd sq9 vss rppd w=1u l=290u
+XMQ10 ibq10 vq sq10 vdd sg13_hv_pmos w=4u l=4u
+XRQ10 vdd sq10 vss rppd w=1u l=290u
 
 * I_P for the CMFB amplifiers, the comparator and the switch drivers
 XMBint1 ib_int1 vgp sbint1 vdd sg13_hv_pmos w=8u l=4u ng=2
