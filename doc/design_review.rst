@@ -85,8 +85,9 @@ each case and what is still to come.
        about +25 %, outside the -15 % to +17 % trim; sign-off only runs slow-cold and fast-hot,
        where temperature offsets the passives. Widening 5 bits to cover it makes the step 2 %.
      - high
-     - The quad cells take 0.415 I_P + 0.095 I_C, which keeps gm within 1.9 %, 2.7 % and 1.8 % over
-       -40 to 125 C at tt, ss_cold and ff_hot. The trim is set from the spread measured at the
+     - The quad cells take a PTAT term bent by two clipped differences of I_P and I_C, with tails
+       wide enough to stay saturated, which keeps gm within 0.49 %, 0.46 % and 0.50 % over -40 to
+       125 C at tt, ss_cold and ff_hot. The trim is set from the spread measured at the
        corners and the crossings (-16.3 % to +21.1 %), with two spare codes at each end.
      - Converter bench at the three corners; ``make crossings`` (doc/crossings.rst). The step is
        1.7 % of the capacitance that ss_cold needs, against 1.4 %, and is listed as pending.
@@ -96,10 +97,11 @@ each case and what is still to come.
        bench measures it only where it calibrated.
      - high
      - Flat-gm bias as in R2-1. The converter bench prints the unit's gm drift over -40 to 125 C;
-       with ss devices and bcs passives it is still 8.0 %, cause not found.
+       with ss devices and bcs passives it was 8.0 %, from tails near triode, and is now 0.83 %.
      - Row gain_drift of the project's configuration (converter bench): the integrator gain error
        with the code stored at any temperature from -40 to 125 C, read at any other, at most 0.5 %
-       (what the plan's calibration budget leaves of the 5 % limit). Not met: 1.92 % at tt.
+       (what the plan's calibration budget leaves of the 5 % limit). Met on the schematic: 0.38 %
+       at tt, 0.41 % at ss_cold and 0.37 % at ff_hot; 0.94 % at the slow_cold_bcs crossing.
    * - R2-3
      - The 1.5 V collector-emitter limit of the npn13G2 was printed by the startup bench but never
        judged.

@@ -142,18 +142,18 @@ XRNLA sla vss vss rppd w=1u l=325u
 XMKW1 h1 vcn kw1 vss sg13_hv_nmos w=1u l=1u
 XMNW1 kw1 vnc sw1 vss sg13_hv_nmos w=1.18u l=4u     ; 0.148 I_C
 XRNW1 sw1 vss vss rppd w=0.5u l=520u
-XMPW1 h1 vgp spw1 vdd sg13_hv_pmos w=0.89u l=4u     ; 0.116 I_P, clips below about 90 C
+XMPW1 h1 vgp spw1 vdd sg13_hv_pmos w=0.89u l=4u     ; 0.116 I_P; a PMOS this narrow gives about 5 % over its ratio
 XRPW1 vdd spw1 vss rppd w=0.5u l=692u
-XMDW1 vq vq h1 vss sg13_hv_nmos w=2u l=1u
+XMDW1 vq vq h1 vss sg13_hv_nmos w=2u l=1u      ; conducts below about 90 C
 
 XMKW2 h2 vcn kw2 vss sg13_hv_nmos w=1u l=1u
 XMNW2 kw2 vnp sw2 vss sg13_hv_nmos w=0.84u l=4u     ; 0.105 I_P
 XRNW2 sw2 vss vss rppd w=0.5u l=732u
-XMPW2 h2 vgc spw2 vdd sg13_hv_pmos w=0.70u l=4u     ; 0.091 I_C, clips above about 15 C
+XMPW2 h2 vgc spw2 vdd sg13_hv_pmos w=0.70u l=4u     ; 0.091 I_C, sized as XMPW1
 XRPW2 vdd spw2 vss rppd w=0.5u l=886u
-XMDW2 vq vq h2 vss sg13_hv_nmos w=2u l=1u
+XMDW2 vq vq h2 vss sg13_hv_nmos w=2u l=1u      ; conducts above about 15 C
 
-* Law diode and unit copies, 2.65 uA at 27 C with 0.2 V in rppd
+* Law diode and unit copies, 2.66 uA at 27 C with 0.2 V in rppd
 XMLD vq vq sld vdd sg13_hv_pmos w=4u l=4u
 XRLD vdd sld vss rppd w=1u l=290u
 XMQ0 ibq0 vq sq0 vdd sg13_hv_pmos w=4u l=4u

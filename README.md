@@ -40,7 +40,8 @@ drawn yet, and the model does not exist yet). "sim" is `signoff sim signoff/ront
 replica figures come from the same benches on the same converter, integrator and replica files,
 run before they were merged), and "whole" is `signoff sim benches/whole_circuit.toml calibration --corner tt` (long time
 limits) on the same cells with the comparator at minimum-length PMOS. "CI" is .ci/run on a clean
-clone of 8660a68, whose cells are those of f390127. What is not met or not measured stands in
+clone of 8660a68, whose cells are those of f390127. "sim of cc56015" is the same command on
+commit cc56015, where the quad cells' bias law and tails changed. What is not met or not measured stands in
 signoff/pending with its reason.
 
 | row (specification) | limit | figure | source | run |
@@ -51,12 +52,12 @@ signoff/pending with its reason.
 | decision time at 0.2 uA beyond offset, with the replica's load, 8 seeds at each corner | at most 31 ns | 18.59 to 20.23 ns | schematic | CI |
 | comparator offset with the replica's load, 8 seeds at each corner | (reported) | -0.375 to +0.345 uA | schematic | CI |
 | smallest phase margin (front end and common-mode loops) | at least 45 deg | 58.7 to 62.9 deg over the three corners | schematic | CI |
-| front end start-up | at most 10 us | 3.21 to 4.52 us over the three corners | schematic | CI |
+| front end start-up | at most 10 us | 2.61 to 3.71 us over the three corners | schematic | sim of cc56015 |
 | largest npn13G2 collector-emitter voltage, tt | 1.5 V | 0.75 V | schematic | sim |
-| unit gm drift over -40 to 125 C (own row, printed) | | 1.75 to 2.70 % over the three corners | schematic | CI |
-| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 1.74 to 2.58 % over the three corners | schematic | CI of 4562add |
-| trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 2.07 to 27.1 over the three corners | schematic | CI |
-| replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0068 to 1.0119 over the three corners | schematic | CI |
+| unit gm drift over -40 to 125 C (own row, printed) | | 0.46 to 0.50 % over the three corners | schematic | sim of cc56015 |
+| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 0.38 % (tt), 0.41 % (ss_cold), 0.37 % (ff_hot) | schematic | sim of cc56015 |
+| trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 3.4 to 28.0 over the three corners | schematic | sim of cc56015 |
+| replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0068 to 1.0122 over the three corners | schematic | sim of cc56015 |
 | calibration cycles from reset release, tt | at most 80 | 64.5 | schematic and logic | whole |
 | integrator gain error after calibration, tt | within 5 % | 0.11 % (search codes 13 and 10, trim 12) | schematic and logic | whole |
 | integrator gain error before calibration, tt | (reported) | 4.0 %, an estimate from the trim table | schematic and logic | whole |
@@ -73,17 +74,20 @@ converting, from one run of the whole circuit with an ammeter in each cell's sup
 controls held by sources (a scratch copy of the system deck, not kept in the repository), averaged
 over 24 converting clocks from 8.88 to 10.38 us; that run then stopped on the Newton divergence described in
 doc/failures/transient-newton-divergence.md. Currents that one cell delivers as bias to another are
-counted where they are drawn from vdd.
+counted where they are drawn from vdd. The quad cells' bias law changed after that run. The front
+end and integrator rows add its change as found from operating points of the front end with its
+bench loads at tt and 27 C (the law takes 3.7 uA more and each unit's bias rises from 2.62 uA to
+2.66 uA), so they and the total are estimates until the whole circuit is run again.
 
 | cell | budget (plan) | from vdd at tt | note |
 |---|---|---|---|
-| front end | 30 uA | 31.2 uA of its own, 38.6 uA more delivered as bias | met for its own current |
-| both integrators with their seven converters | 80 uA | 59.8 uA from vdd plus 10.2 uA of front-end bias into the integrators and 18.2 uA into the converters, 88 uA in all | 10 % over; the converters' bias law (doc/failures/vcvcc-bias-law.md) sets it |
+| front end | 30 uA | 34.9 uA of its own, 38.9 uA more delivered as bias | 16 % over, 3.7 uA of it for the quad cells' bias law (doc/failures/vcvcc-gain-curvature.md) |
+| both integrators with their seven converters | 80 uA | 60.5 uA from vdd plus 10.2 uA of front-end bias into the integrators and 18.6 uA into the converters, 89 uA in all | 12 % over; the converters' bias law (doc/failures/vcvcc-gain-curvature.md) sets it |
 | comparator | 25 uA | 32.1 uA of its own (46.8 uA from vdd, of which 17 uA feeds the tails of VCVCC_p and VCVCC_2 and 2.6 uA the DAC copy) | over; the common-mode sources and the edge timer add to the first cut's current |
 | feedback switch | 15 uA | 5.5 uA plus 5.1 uA of bias | met |
 | replica | 20 uA, off while converting | 0.1 uA while converting; about 65 uA while calibrating | over while calibrating (its quad cell and integrator run at full bias) |
 | level shifters | 5 uA | 6.2 uA | 24 % over, switching current of the clock path |
-| total | 155 uA planned, 320 uA limit | 188.2 uA | within the limit |
+| total | 155 uA planned, 320 uA limit | 193 uA | within the limit |
 
 ## Set-up
 

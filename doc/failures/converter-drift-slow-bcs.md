@@ -10,3 +10,13 @@
   pairs setting the shape of the quad's transfer.
 - Fix: none yet. The trim covers the crossing (codes 22.5 to 28.9 are needed), but a gain trimmed at
   one end of the range ends about 8 % off at the other, beyond the 5 % of the calibration row.
+
+## Later
+
+- Cause found: the tails M5 and M6 (2.2/8 um) sat near triode, and their output conductance added
+  to gm by an amount that moves with process and temperature. Here the tail node is lowest (0.41 V)
+  while the current is highest.
+- Fix: 8.8/8 um tails and the bias law of "Converter gain bends over temperature". The same bench
+  and crossing (`signoff sim benches/crossings.toml converter --corner slow_cold_bcs`) now gives
+  gm_u from 6.43 uS to 6.48 uS, 0.83 % over the range, and gain_drift_pct of 0.94 %. Codes 23.5 to
+  24.3 are needed.
