@@ -101,7 +101,8 @@ each case and what is still to come.
      - Row gain_drift of the project's configuration (converter bench): the integrator gain error
        with the code stored at any temperature from -40 to 125 C, read at any other, at most 0.5 %
        (what the plan's calibration budget leaves of the 5 % limit). Met on the schematic: 0.38 %
-       at tt, 0.41 % at ss_cold and 0.37 % at ff_hot; 0.94 % at the slow_cold_bcs crossing.
+       at tt, 0.41 % at ss_cold and 0.37 % at ff_hot; 0.94 % and 1.38 % at the slow_cold_bcs and
+       fast_hot_wcs crossings.
    * - R2-3
      - The 1.5 V collector-emitter limit of the npn13G2 was printed by the startup bench but never
        judged.

@@ -35,7 +35,15 @@ the law diode and the two sources.
 
 ## Open
 
-- At the slow_cold_bcs crossing (`signoff sim benches/crossings.toml converter --corner
-  slow_cold_bcs`) gain_drift_pct is 0.94 % and gm_drift_pct 0.83 %, down from 8.0 % of gm drift.
+- Where devices and passives sit at opposite corners the law misses. `signoff sim
+  benches/crossings.toml converter --corner CORNER` gives gain_drift_pct of 0.94 % at
+  slow_cold_bcs (gm drift 0.83 %, down from 8.0 %) and 1.38 % at fast_hot_wcs. At slow_hot,
+  fast_cold and fast_hot_low it gives 0.35 % to 0.41 %. The bench sweeps temperature itself, so
+  these crossings differ from the locked corners only in supply and passives. The needed law moves
+  with the units' inversion level, which the passives set against the devices.
 - The clipped terms are differences of mirrored currents. Their mismatch moves every unit's bias
   together and was not simulated.
+- Headroom of the clipped terms is thin at 3.0 V. An operating point of the front end with its
+  bench loads at ss, 3.0 V and wcs passives puts vq at 1.44 V to 1.62 V and h1, h2 near 0.7 V
+  while their terms conduct. The cascode of the 0.105 I_P sink then has 52 mV across it at 125 C,
+  so that sink runs without its cascode there.
