@@ -16,7 +16,11 @@
   tt and 0.99 % at ss_cold.
 - Fix: those two sources were resized from the measured ratio. The converter bench now gives
   gain_drift_pct of 0.38 % at tt, 0.41 % at ss_cold and 0.37 % at ff_hot, gm_drift_pct of 0.46 % to
-  0.50 %, and codes needed from 3.4 (ss_cold) to 28.0 (ff_hot).
+  0.50 %, and codes needed from 3.4 (ss_cold) to 28.0 (ff_hot). The replica bench gives
+  replica_gain_ratio of 1.0068 to 1.0122 and the startup bench 2.6 us to 3.7 us over the three
+  corners. The modulator bench at tt and -0.25 (its front-end stand-in still feeds each unit
+  2.5 uA) gives a density error of 0.365 %FS, V1 and V2 at 0.154 V and 0.145 V rms, and 417
+  timepoints a clock.
 
 ## Bias law as built
 
