@@ -23,25 +23,28 @@ Before and after
      - now
    * - modulator at tt, ``signoff sim signoff/rontemp.toml modulator --corner tt``
      - 317 accepted timepoints a clock, 1.70 s of CPU a clock
-     - 417 timepoints a clock (accepted plus rejected), 1.67 s a clock (ratio -0.25; ratio +0.25
-       stopped on the NaN at 4.83 us)
+     - 416 and 417 timepoints a clock (accepted plus rejected), 1.41 and 1.42 s a clock (CI of
+       ea311aa, ratios +0.25 and -0.25)
+   * - modulator at ss_cold
+     - not measured
+     - 424 and 425 timepoints, 1.46 and 1.47 s a clock (CI of ea311aa; 4.57 to 4.80 s with Sparse)
    * - whole circuit, start-up with the clock stopped
      - 125 s of CPU for 11 us (``tran 1n``)
-     - 24.4 timepoints and 0.27 s a clock, 52 s in all (step cap 5 ns, KLU)
+     - 24 timepoints and 0.17 s a clock, 32 s in all (step cap 5 ns, KLU)
    * - whole circuit while calibrating
      - about 18 to 21 s of CPU a clock, about 1090 timepoints a clock
-     - 486 timepoints and 5.8 s a clock
+     - 489 timepoints and 3.8 s a clock
    * - whole circuit while converting
      - not measured
-     - 491 timepoints and 6.2 s a clock
+     - 505 timepoints and 3.5 s a clock
    * - calibration deck at tt to its end
      - 2748 s of CPU
-     - 688 s of CPU
+     - 431.5 s of CPU
 
-The whole-circuit figures are from ``signoff sim`` of benches/calibration.sp at tt with long time
-limits (the configuration benches/whole_circuit.toml), with the cells of the level shifter and
-harness as they now stand; the system deck stopped on the NaN 53 clocks after calibration, so its
-400 converting clocks have not been run to the end.
+The whole-circuit figures are from a copy of the CI calibration deck of 386bf58 at tt, run to its
+end by hand on a machine shared with two other runs (the earlier figures, from
+benches/whole_circuit.toml on a busier machine, were 5.8 and 6.2 s a clock). The system deck has
+not run its 400 converting clocks to the end.
 
 What changed
 ------------
@@ -103,22 +106,19 @@ enough nor safer, so the decks keep reltol=1e-4.
 CI
 --
 
-CI runs 14 modulator runs, 24 decision runs, 3 system runs, 27 calibration runs and the short
-benches. The modulator runs alone come to about 200 core-minutes (12.5 minutes each at tt, about
-30 at ss_cold), and the decision runs to about 60. The system and calibration runs are still
-stopped at limits of 3 and 1 minutes in signoff/rontemp.toml, because a system run needs about
-52 minutes of CPU at tt and about 2 hours at ss_cold, and neither kind runs long without meeting
-the NaN. CI therefore stays above 170 core-minutes, and its whole-circuit rows stay open
-(``cpu-budget`` and the whole-circuit rows in signoff/pending).
+CI runs 14 modulator runs, 24 decision runs, 3 system runs, 27 calibration runs, the short
+benches, the logic benches and the flow. .ci/run on a clean clone of ea311aa took 27.9 minutes on
+8 cores and 211.7 core-minutes (user and system time of the whole run, from GNU time around
+.ci/run): under the 240 that DR9 allows at most, above its 170. The modulator runs took 1.40 to
+1.47 s of CPU a clock at every corner, about 11 minutes each; the decision runs took about 32
+core-minutes. The system and calibration runs are still stopped at limits of 3 and 1 minutes,
+which spends about 30 core-minutes on runs that give no figure. Run to their ends they would need
+about 28 minutes of CPU for each system run and 7 for each of the 27 calibration runs, about 280
+core-minutes more, so their rows stay open (``cpu-budget`` and the whole-circuit rows in
+signoff/pending).
 
-.ci/run on a clean clone of 8660a68 took 39.2 minutes on 8 cores and 303 CPU-minutes, above the
-240 that DR9 allows at most. Its modulator runs took 409 to 425 timepoints a clock, 1.69 to 1.74 s
-of CPU a clock at tt and ff_hot and 4.8 to 5.0 s at ss_cold.
-
-On a clean clone of 4562add, .ci/run took 42.2 minutes, and both ss_cold modulator runs ran into
-the bench's 40-minute limit without a figure. With all eight cores busy an ss_cold run needs
-about 40 minutes of CPU, so the limit is now 60 minutes; the run is bounded by its 456 clocks, and
-the limit only catches a hung run.
+Earlier, on Sparse 1.3, .ci/run on a clean clone of 8660a68 took 39.2 minutes and 303
+core-minutes, with 4.8 to 5.0 s of CPU a clock for the ss_cold modulator runs.
 
 The flow bench runs once, not at each corner. ``make flow`` on one thread took 72 s of wall time
 and 75 s of CPU for the whole flow, both timing sessions and the final routing check, which adds

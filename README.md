@@ -35,38 +35,34 @@ pins run from the 1.2 V core supply.
 ## Results
 
 Each figure names the run that made it. Every circuit figure so far comes from the schematic (no
-cell is drawn yet, and the model serves only the logic bench so far). "sim" is `signoff sim signoff/rontemp.toml BENCH
---corner CORNER` on the cells of commit f390127 (at ss_cold and ff_hot, the converter and
-replica figures come from the same benches on the same converter, integrator and replica files,
-run before they were merged), and "whole" is `signoff sim benches/whole_circuit.toml calibration --corner tt` (long time
-limits) on the same cells with the comparator at minimum-length PMOS. "CI" is .ci/run on a clean
-clone of 8660a68, whose cells are those of f390127. "sim of cc56015" is the same command on
-commit cc56015, where the quad cells' bias law and tails changed. "logic" is `signoff sim
-signoff/rontemp.toml logic --corner tt` (Icarus). What is not met or not measured stands in
-signoff/pending with its reason.
+cell is drawn yet, and the model serves only the logic bench so far). "CI" is .ci/run on a clean
+clone of ea311aa. "whole" is `signoff sim benches/whole_circuit.toml calibration --corner tt` (long
+time limits) on the cells of f390127 with the comparator at minimum-length PMOS, and "by hand" is a
+copy of the CI calibration deck of 386bf58 run to its end at tt; both are from before the quad
+cells' bias law changed. What is not met or not measured stands in signoff/pending with its reason.
 
 | row (specification) | limit | figure | source | run |
 |---|---|---|---|---|
-| density error at +0.25 / -0.25 | at most 1 %FS | (stopped on the transient's divergence at 4.83 us) / 0.375 (tt), 0.19 / 0.3375 (ss_cold), 0.30 / 0.455 (ff_hot) %FS | schematic | CI |
-| density error, 4 mismatch seeds at tt | at most 1 %FS | 0.17 to 1.18 %FS; seed 1 misses at both ratios, seed 3 at +0.25 stopped on the same divergence | schematic | CI |
-| rms swing of V1 / V2 at -0.25, tt | (printed) | 0.156 / 0.150 V | schematic | sim |
+| density error at +0.25 / -0.25 | at most 1 %FS | 0.2325 / 0.375 (tt), 0.22 / 0.35 (ss_cold), 0.3025 / 0.42 (ff_hot) %FS | schematic | CI |
+| density error, 4 mismatch seeds at tt | at most 1 %FS | 0.16 to 1.18 %FS over five finished runs; seed 1 misses at -0.25, three runs stopped on the transient's divergence | schematic | CI |
+| rms swing of V1 / V2 at -0.25, tt | (printed) | 0.155 / 0.147 V | schematic | CI |
 | decision time at 0.2 uA beyond offset, with the replica's load, 8 seeds at each corner | at most 31 ns | 18.59 to 20.23 ns | schematic | CI |
 | comparator offset with the replica's load, 8 seeds at each corner | (reported) | -0.375 to +0.345 uA | schematic | CI |
-| smallest phase margin (front end and common-mode loops) | at least 45 deg | 58.7 to 62.9 deg over the three corners | schematic | CI |
-| front end start-up | at most 10 us | 2.61 to 3.71 us over the three corners | schematic | sim of cc56015 |
-| largest npn13G2 collector-emitter voltage, tt | 1.5 V | 0.75 V | schematic | sim |
-| unit gm drift over -40 to 125 C (own row, printed) | | 0.46 to 0.50 % over the three corners | schematic | sim of cc56015 |
-| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 0.38 % (tt), 0.41 % (ss_cold), 0.37 % (ff_hot) | schematic | sim of cc56015 |
-| trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 3.4 to 28.0 over the three corners | schematic | sim of cc56015 |
-| replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0068 to 1.0122 over the three corners | schematic | sim of cc56015 |
-| calibration cycles from reset release, tt | at most 80 | 64.5 | schematic and logic | whole |
-| integrator gain error after calibration, tt | within 5 % | 0.11 % (search codes 13 and 10, trim 12) | schematic and logic | whole |
-| calibration logic bench around the loop model (9 cases) | 0 failures | 0 | model and logic | logic |
-| outputs of the calibration logic unknown after reset | 0 | 0 of 14 | logic | logic |
+| smallest phase margin (front end and common-mode loops) | at least 45 deg | 58.5 to 62.6 deg over the three corners | schematic | CI |
+| front end start-up | at most 10 us | 2.61 to 3.71 us over the three corners | schematic | CI |
+| largest npn13G2 collector-emitter voltage, tt | 1.5 V | 0.75 V | schematic | CI |
+| unit gm drift over -40 to 125 C (own row, printed) | | 0.46 to 0.50 % over the three corners | schematic | CI |
+| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 0.38 % (tt), 0.41 % (ss_cold), 0.37 % (ff_hot) | schematic | CI |
+| trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 3.4 to 28.0 over the three corners | schematic | CI |
+| replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0068 to 1.0122 over the three corners | schematic | CI |
+| calibration cycles from reset release, tt | at most 80 | 64.5 (not measured in CI) | schematic and logic | whole, by hand |
+| integrator gain error after calibration, tt | within 5 % | 0.11 % (search codes 13 and 10, trim 12); 0.61 % (codes 15 and 12, trim 14) by hand (not measured in CI) | schematic and logic | whole, by hand |
+| calibration logic bench around the loop model (9 cases) | 0 failures | 0 | model and logic | CI |
+| outputs of the calibration logic unknown after reset | 0 | 0 of 14 | logic | CI |
 | integrator gain error before calibration, tt | (reported) | 4.0 %, an estimate from the trim table | schematic and logic | whole |
 | whole circuit, conversion at typical | at most 1 %FS | not measured: the system run stops on the transient's divergence; 0.46 %FS over the 29 clocks it converted | schematic and logic | whole |
-| worst setup / hold slack of the calibration logic, routed, slow and fast corners with a 5 % derate | at least 0 | 5.858 / 0.258 ns | logic | make flow |
-| routing violations of the calibration logic | 0 | 0 | logic | make flow |
+| worst setup / hold slack of the calibration logic, routed, slow and fast corners with a 5 % derate | at least 0 | 5.858 / 0.258 ns | logic | CI |
+| routing violations of the calibration logic | 0 | 0 | logic | CI |
 
 The front end's own ratio d = (I_P - I_C)/(I_P + I_C) runs from -0.209 at -40 C through -0.029
 at 27 C to +0.207 at 125 C (tt process, from an operating-point sweep of the front end with its

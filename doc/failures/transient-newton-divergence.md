@@ -1,8 +1,10 @@
 # Newton divergence stops the transient with a NaN
 
 What failed: the modulator deck stops with "Timestep too small ... trouble with node vdd" every few
-microseconds, at any reltol. In CI (reltol 1e-4) the tt run at +0.25 stopped at 4.83 us and the
-mismatch seed 3 run at +0.25 at 22.3 us. At reltol 1e-3 the tt deck stops within 0.1 to 3 us.
+microseconds, at any reltol. In CI of 8660a68 (reltol 1e-4, Sparse 1.3) the tt run at +0.25
+stopped at 4.83 us and the mismatch seed 3 run at +0.25 at 22.3 us. In CI of ea311aa (KLU, new
+quad cell bias) the tt run at +0.25 ran to its end, and three of the eight mismatch runs stopped,
+one of them at 22.96 us. At reltol 1e-3 the tt deck stops within 0.1 to 3 us.
 
 ## Cause
 
