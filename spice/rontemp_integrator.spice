@@ -66,7 +66,7 @@ XCC vdd cz cap_cmim w=31.6u l=31.6u           ; 1.5 pF, zero a fifth of the 1 MH
 
 * COMMON-MODE SOURCES
 XPP outp cmo ppr vdd sg13_hv_pmos w=20u l=1u     ; low Vgs, 21 uA at ff_hot
-XRPP vdd ppr vss rppd w=2u l=348u            ; 45 kOhm, 0.7 V at 16 uA, 0.6 pA/rtHz thermal; wide, since its mismatch is an input offset
+XRPP vdd ppr vss rppd w=0.5u l=87u            ; 45 kOhm, 0.7 V at 16 uA, 0.6 pA/rtHz thermal
 XPN outn cmo pnr vdd sg13_hv_pmos w=20u l=1u
-XRPN vdd pnr vss rppd w=2u l=348u
+XRPN vdd pnr vss rppd w=0.5u l=87u
 .ends rontemp_integrator

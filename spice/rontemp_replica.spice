@@ -131,9 +131,9 @@ XCC vdd cz cap_cmim w=31.6u l=31.6u           ; 1.5 pF, zero a fifth of the 1 MH
 XMKP rp nb vss vss sg13_hv_nmos w=4u l=8u
 XMKN rn nb vss vss sg13_hv_nmos w=4u l=8u
 XPP rp cmo ppr vdd sg13_hv_pmos w=20u l=1u     ; as in the main integrators, so the loop matches
-XRPP vdd ppr vss rppd w=2u l=348u
+XRPP vdd ppr vss rppd w=0.5u l=87u
 XPN rn cmo pnr vdd sg13_hv_pmos w=20u l=1u
-XRPN vdd pnr vss rppd w=2u l=348u
+XRPN vdd pnr vss rppd w=0.5u l=87u
 
 * REPLICA QUAD CELL
 * Four converter units as in VCVCC_a; each bias is opened when calibration ends. A fifth unit,

@@ -23,6 +23,11 @@ the area), `signoff sim signoff/rontemp.toml modulator --corner tt --samples 4` 
 divergence at 6.08 us. The nominal runs still show a density offset of about +0.3 %FS and a gain
 of about 0.997 at every corner, which this change does not touch.
 
-Fix: the common-mode sources' resistors are widened. The nominal offset is not explained yet. The next runs are the modulator at tt with each change taken back in turn,
+With the same resistors widened in the replica too, CI on a clean clone of 4b4ccba found no
+operating point for the stability bench at ss_cold ("Transient op failed"), where the bench had
+converged before only by ngspice's transient fallback, so a met row was lost.
+
+Fix: not made. The widened resistors are taken back until the stability bench's operating point
+is made robust (the open item stability-op); the nominal offset is not explained yet. The next runs are the modulator at tt with each change taken back in turn,
 starting with the converters (their mismatch shows directly in the seed that fails), and the
 density at unround ratios, which the held ratios' short limit cycles hide.
