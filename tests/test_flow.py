@@ -5,18 +5,10 @@ from pathlib import Path
 import pytest
 
 from rontemp import flow
+from printed import figures
 
 CASES = Path(__file__).parent / "cases"
 WORK = CASES / "flow"
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 def work_copy(tmp_path):

@@ -6,6 +6,7 @@ import pytest
 
 from rontemp import post
 from rontemp import waveform as wave
+from printed import figures
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = post.CLOCK_PERIOD
@@ -28,15 +29,6 @@ def write_modulator(path, bits, held, vdd=3.3, points=20, time=None):
         for row in np.column_stack(columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     (path / "run.log").write_text("Transient analysis time = 46.0\n\nTransient timepoints = 88000\n")
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 def aperiodic_bits(count, seed=7):

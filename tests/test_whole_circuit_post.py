@@ -6,6 +6,7 @@ import pytest
 from rontemp import post
 from rontemp import trim
 from rontemp import waveform as wave
+from printed import figures
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = post.CLOCK_PERIOD
@@ -77,15 +78,6 @@ RUN_LOG = "".join(f"phase_mark {name} {at}\n\nAccepted timepoints = {accepted}\n
                   f"Rejected timepoints = {rejected}\n\nTransient analysis time = {seconds}\n\n"
                   "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
                   for name, at, accepted, rejected, seconds in MARKS)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 def test_rising_edges_interpolate():
