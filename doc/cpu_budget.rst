@@ -109,7 +109,9 @@ CI
 CI runs 14 modulator runs, 24 decision runs, 3 system runs, 27 calibration runs, the short
 benches, the logic benches and the flow. .ci/run on a clean clone of ea311aa took 27.9 minutes on
 8 cores and 211.7 core-minutes (user and system time of the whole run, from GNU time around
-.ci/run): under the 240 that DR9 allows at most, above its 170. The modulator runs took 1.40 to
+.ci/run): under the 240 that DR9 allows at most, above its 170. Clean clones of f6da70d and
+75001f7, with the same cells, took 214.5 and 240.5 core-minutes; in the latter the modulator runs
+took 1.51 to 1.82 s of CPU a clock, so the spread between runs on this machine is about 15 %. The modulator runs took 1.40 to
 1.47 s of CPU a clock at every corner, about 11 minutes each; the decision runs took about 32
 core-minutes. The system and calibration runs are still stopped at limits of 3 and 1 minutes,
 which spends about 30 core-minutes on runs that give no figure. Run to their ends they would need
