@@ -7,10 +7,10 @@ Vdd vdd 0 {vdd}
 * FRONT END
 * Units take their bias from the front end's own outputs, so the bias law is in the figures
 Xfe vdd 0 fe_ip fe_ic fe_d1 fe_d2 fe_dc fe_ri fe_rc
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 fe_q9 fe_q10
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 fe_q9 fe_q10 fe_q11 fe_q12
 + fe_int1 fe_int2 fe_rint fe_cmp fe_sw rontemp_frontend
 Xfe_load vdd 0 fe_ip fe_ic fe_d1 fe_d2 fe_dc fe_ri fe_rc
-+ nc_q0 nc_q1 nc_q2 nc_q3 nc_q4 nc_q5 nc_q6 nc_q7 nc_q8 fe_q9 fe_q10
++ nc_q0 nc_q1 nc_q2 nc_q3 nc_q4 nc_q5 nc_q6 nc_q7 nc_q8 fe_q9 fe_q10 fe_q11 fe_q12
 + fe_int1 fe_int2 fe_rint fe_cmp nc_sw frontend_loads
 .include benches/frontend_loads.spice
 

@@ -41,7 +41,7 @@ cd1 iref_d1 0 20f
 id2 iref_d2 0 {2*iunit}
 rd2 iref_d2 0 100meg
 cd2 iref_d2 0 20f
-idc iref_dc 0 {iunit/2}
+idc iref_dc 0 {0.6*iunit}
 rdc iref_dc 0 100meg
 cdc iref_dc 0 20f
 ibq0 vdd ibq0 {iunit/2}
@@ -51,6 +51,8 @@ ibq3 vdd ibq3 {iunit/2}
 ibq4 vdd ibq4 {iunit/2}
 ibq5 vdd ibq5 {iunit/2}
 ibq6 vdd ibq6 {iunit/2}
+ibq7 vdd ibq7 {iunit/2}
+ibq8 vdd ibq8 {iunit/2}
 ibint1 vdd ib_int1 {iunit}
 ibint2 vdd ib_int2 {iunit}
 ibcmp vdd ib_cmp {iunit}
@@ -65,7 +67,7 @@ crep_cp cp 0 15f
 crep_cn cn 0 15f
 
 xm vdd 0 clk rst_int run trim0 trim1 trim2 trim3 trim4
-+ i1p i1n iref_d1 iref_d2 iref_dc ibq0 ibq1 ibq2 ibq3 ibq4 ibq5 ibq6
++ i1p i1n iref_d1 iref_d2 iref_dc ibq0 ibq1 ibq2 ibq3 ibq4 ibq5 ibq6 ibq7 ibq8
 + ib_int1 ib_int2 ib_cmp ib_sw cp cn d db rontemp_modulator
 
 .control

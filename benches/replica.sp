@@ -34,10 +34,10 @@ Vcn cn 0 1.7
 * FRONT END
 * Bias currents, I_ref/2 copies and the units' bias law come from the front end itself
 Xfe vdd 0 fe_ip fe_ic fe_d1 fe_d2 fe_dc iref_fe iw
-+ qa0 qa1 qa2 qa3 qap fe_q5 fe_q6 ibq7 ibq8 ibq9 ibq10
++ qa0 qa1 qa2 qa3 qap fe_q5 fe_q6 ibq7 ibq8 ibq9 ibq10 fe_q11 fe_q12
 + ib_int1 fe_int2 ib_rint fe_cmp ib_sw rontemp_frontend
 Xfe_load vdd 0 fe_ip fe_ic fe_d1 fe_d2 fe_dc nc_ri nc_rc
-+ nc_q0 nc_q1 nc_q2 nc_q3 nc_q4 fe_q5 fe_q6 nc_q7 nc_q8 nc_q9 nc_q10
++ nc_q0 nc_q1 nc_q2 nc_q3 nc_q4 fe_q5 fe_q6 nc_q7 nc_q8 nc_q9 nc_q10 fe_q11 fe_q12
 + nc_int1 fe_int2 nc_rint fe_cmp nc_sw frontend_loads
 .include benches/frontend_loads.spice
 

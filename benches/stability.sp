@@ -9,17 +9,17 @@ Vdd vdd 0 {vdd}
 
 * PTAT loop, amplifier output vgp, inputs fa and fb
 Xptc vdd 0 ptc_ip ptc_ic ptc_d1 ptc_d2 ptc_dc ptc_ri ptc_rc
-+ ptc_q0 ptc_q1 ptc_q2 ptc_q3 ptc_q4 ptc_q5 ptc_q6 ptc_q7 ptc_q8 ptc_q9 ptc_q10
++ ptc_q0 ptc_q1 ptc_q2 ptc_q3 ptc_q4 ptc_q5 ptc_q6 ptc_q7 ptc_q8 ptc_q9 ptc_q10 ptc_q11 ptc_q12
 + ptc_int1 ptc_int2 ptc_rint ptc_cmp ptc_sw rontemp_frontend
 Xptc_load vdd 0 ptc_ip ptc_ic ptc_d1 ptc_d2 ptc_dc ptc_ri ptc_rc
-+ ptc_q0 ptc_q1 ptc_q2 ptc_q3 ptc_q4 ptc_q5 ptc_q6 ptc_q7 ptc_q8 ptc_q9 ptc_q10
++ ptc_q0 ptc_q1 ptc_q2 ptc_q3 ptc_q4 ptc_q5 ptc_q6 ptc_q7 ptc_q8 ptc_q9 ptc_q10 ptc_q11 ptc_q12
 + ptc_int1 ptc_int2 ptc_rint ptc_cmp ptc_sw frontend_loads
 Iptc 0 xptc.vgp dc 0 ac 1
 Xptk vdd 0 ptk_ip ptk_ic ptk_d1 ptk_d2 ptk_dc ptk_ri ptk_rc
-+ ptk_q0 ptk_q1 ptk_q2 ptk_q3 ptk_q4 ptk_q5 ptk_q6 ptk_q7 ptk_q8 ptk_q9 ptk_q10
++ ptk_q0 ptk_q1 ptk_q2 ptk_q3 ptk_q4 ptk_q5 ptk_q6 ptk_q7 ptk_q8 ptk_q9 ptk_q10 ptk_q11 ptk_q12
 + ptk_int1 ptk_int2 ptk_rint ptk_cmp ptk_sw rontemp_frontend
 Xptk_load vdd 0 ptk_ip ptk_ic ptk_d1 ptk_d2 ptk_dc ptk_ri ptk_rc
-+ ptk_q0 ptk_q1 ptk_q2 ptk_q3 ptk_q4 ptk_q5 ptk_q6 ptk_q7 ptk_q8 ptk_q9 ptk_q10
++ ptk_q0 ptk_q1 ptk_q2 ptk_q3 ptk_q4 ptk_q5 ptk_q6 ptk_q7 ptk_q8 ptk_q9 ptk_q10 ptk_q11 ptk_q12
 + ptk_int1 ptk_int2 ptk_rint ptk_cmp ptk_sw frontend_loads
 Iptk 0 xptk.vgp dc 0 ac 1
 Cptk_a xptk.fa 0 1
@@ -27,17 +27,17 @@ Cptk_b xptk.fb 0 1
 
 * CTAT loop, amplifier output vgc, inputs fa and fc
 Xctc vdd 0 ctc_ip ctc_ic ctc_d1 ctc_d2 ctc_dc ctc_ri ctc_rc
-+ ctc_q0 ctc_q1 ctc_q2 ctc_q3 ctc_q4 ctc_q5 ctc_q6 ctc_q7 ctc_q8 ctc_q9 ctc_q10
++ ctc_q0 ctc_q1 ctc_q2 ctc_q3 ctc_q4 ctc_q5 ctc_q6 ctc_q7 ctc_q8 ctc_q9 ctc_q10 ctc_q11 ctc_q12
 + ctc_int1 ctc_int2 ctc_rint ctc_cmp ctc_sw rontemp_frontend
 Xctc_load vdd 0 ctc_ip ctc_ic ctc_d1 ctc_d2 ctc_dc ctc_ri ctc_rc
-+ ctc_q0 ctc_q1 ctc_q2 ctc_q3 ctc_q4 ctc_q5 ctc_q6 ctc_q7 ctc_q8 ctc_q9 ctc_q10
++ ctc_q0 ctc_q1 ctc_q2 ctc_q3 ctc_q4 ctc_q5 ctc_q6 ctc_q7 ctc_q8 ctc_q9 ctc_q10 ctc_q11 ctc_q12
 + ctc_int1 ctc_int2 ctc_rint ctc_cmp ctc_sw frontend_loads
 Ictc 0 xctc.vgc dc 0 ac 1
 Xctk vdd 0 ctk_ip ctk_ic ctk_d1 ctk_d2 ctk_dc ctk_ri ctk_rc
-+ ctk_q0 ctk_q1 ctk_q2 ctk_q3 ctk_q4 ctk_q5 ctk_q6 ctk_q7 ctk_q8 ctk_q9 ctk_q10
++ ctk_q0 ctk_q1 ctk_q2 ctk_q3 ctk_q4 ctk_q5 ctk_q6 ctk_q7 ctk_q8 ctk_q9 ctk_q10 ctk_q11 ctk_q12
 + ctk_int1 ctk_int2 ctk_rint ctk_cmp ctk_sw rontemp_frontend
 Xctk_load vdd 0 ctk_ip ctk_ic ctk_d1 ctk_d2 ctk_dc ctk_ri ctk_rc
-+ ctk_q0 ctk_q1 ctk_q2 ctk_q3 ctk_q4 ctk_q5 ctk_q6 ctk_q7 ctk_q8 ctk_q9 ctk_q10
++ ctk_q0 ctk_q1 ctk_q2 ctk_q3 ctk_q4 ctk_q5 ctk_q6 ctk_q7 ctk_q8 ctk_q9 ctk_q10 ctk_q11 ctk_q12
 + ctk_int1 ctk_int2 ctk_rint ctk_cmp ctk_sw frontend_loads
 Ictk 0 xctk.vgc dc 0 ac 1
 Ctk_a xctk.fa 0 1
@@ -82,12 +82,16 @@ Icmfb_r2 vdd cmfb_r2 2.5u
 Icmfb_r3 vdd cmfb_r3 2.5u
 Icmfb_r5 vdd cmfb_r5 2.5u
 Icmfb_r6 vdd cmfb_r6 2.5u
+Icmfb_r7 vdd cmfb_r7 2.5u
+Icmfb_r8 vdd cmfb_r8 2.5u
 Xcmfb_b0 vdd 0 cmfb_ld cmfb_ld cmfb_i2p cmfb_i2n cmfb_r0 rontemp_vcvcc
 Xcmfb_b1 vdd 0 cmfb_ld cmfb_ld cmfb_i2p cmfb_i2n cmfb_r1 rontemp_vcvcc
 Xcmfb_b2 vdd 0 cmfb_ld cmfb_ld cmfb_i2p cmfb_i2n cmfb_r2 rontemp_vcvcc
 Xcmfb_b3 vdd 0 cmfb_ld cmfb_ld cmfb_i2p cmfb_i2n cmfb_r3 rontemp_vcvcc
 Xcmfb_c0 vdd 0 cmfb_i2p cmfb_i2n cmfb_ld cmfb_ld cmfb_r5 rontemp_vcvcc
 Xcmfb_c1 vdd 0 cmfb_i2p cmfb_i2n cmfb_ld cmfb_ld cmfb_r6 rontemp_vcvcc
+Xcmfb_c2 vdd 0 cmfb_i2p cmfb_i2n cmfb_ld cmfb_ld cmfb_r7 rontemp_vcvcc
+Xcmfb_c3 vdd 0 cmfb_i2p cmfb_i2n cmfb_ld cmfb_ld cmfb_r8 rontemp_vcvcc
 
 * replica integrator: its nodes are internal, so the current goes in through iref_ri while
 * integrating; one node only, so half of it is common mode

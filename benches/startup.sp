@@ -7,17 +7,17 @@ Vfast vdd_fast 0 pwl 0 0 {tfast} {vdd}
 Vslow vdd_slow 0 pwl 0 0 {tslow} {vdd}
 
 Xfast vdd_fast 0 f_ip f_ic f_d1 f_d2 f_dc f_ri f_rc
-+ f_q0 f_q1 f_q2 f_q3 f_q4 f_q5 f_q6 f_q7 f_q8 f_q9 f_q10
++ f_q0 f_q1 f_q2 f_q3 f_q4 f_q5 f_q6 f_q7 f_q8 f_q9 f_q10 f_q11 f_q12
 + f_int1 f_int2 f_rint f_cmp f_sw rontemp_frontend
 Xfast_load vdd_fast 0 f_ip f_ic f_d1 f_d2 f_dc f_ri f_rc
-+ f_q0 f_q1 f_q2 f_q3 f_q4 f_q5 f_q6 f_q7 f_q8 f_q9 f_q10
++ f_q0 f_q1 f_q2 f_q3 f_q4 f_q5 f_q6 f_q7 f_q8 f_q9 f_q10 f_q11 f_q12
 + f_int1 f_int2 f_rint f_cmp f_sw frontend_loads
 
 Xslow vdd_slow 0 s_ip s_ic s_d1 s_d2 s_dc s_ri s_rc
-+ s_q0 s_q1 s_q2 s_q3 s_q4 s_q5 s_q6 s_q7 s_q8 s_q9 s_q10
++ s_q0 s_q1 s_q2 s_q3 s_q4 s_q5 s_q6 s_q7 s_q8 s_q9 s_q10 s_q11 s_q12
 + s_int1 s_int2 s_rint s_cmp s_sw rontemp_frontend
 Xslow_load vdd_slow 0 s_ip s_ic s_d1 s_d2 s_dc s_ri s_rc
-+ s_q0 s_q1 s_q2 s_q3 s_q4 s_q5 s_q6 s_q7 s_q8 s_q9 s_q10
++ s_q0 s_q1 s_q2 s_q3 s_q4 s_q5 s_q6 s_q7 s_q8 s_q9 s_q10 s_q11 s_q12
 + s_int1 s_int2 s_rint s_cmp s_sw frontend_loads
 
 .include benches/frontend_loads.spice

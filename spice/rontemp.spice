@@ -8,7 +8,7 @@
 * FRONT END
 * I_P sinks from the n node and I_C from the p node of integrator 1
 xfe vdd vss i1n i1p iref_d1 iref_d2 iref_dc iref_ri iref_rc
-+ ibq0 ibq1 ibq2 ibq3 ibq4 ibq5 ibq6 ibq7 ibq8 ibq9 ibq10
++ ibq0 ibq1 ibq2 ibq3 ibq4 ibq5 ibq6 ibq7 ibq8 ibq9 ibq10 ibq11 ibq12
 + ib_int1 ib_int2 ib_rint ib_cmp ib_sw rontemp_frontend
 
 * LEVEL SHIFTERS AND RETIMING
@@ -19,7 +19,7 @@ xls vdd vss vdd_dig clk_d rst_int_d run_d rep_rst_d rep_int_d rep_conn_d swap_d
 
 * MODULATOR
 xmod vdd vss clk rst_int run trim0 trim1 trim2 trim3 trim4
-+ i1p i1n iref_d1 iref_d2 iref_dc ibq0 ibq1 ibq2 ibq3 ibq4 ibq5 ibq6
++ i1p i1n iref_d1 iref_d2 iref_dc ibq0 ibq1 ibq2 ibq3 ibq4 ibq5 ibq6 ibq11 ibq12
 + ib_int1 ib_int2 ib_cmp ib_sw cp cn d db rontemp_modulator
 
 * REPLICA

@@ -1,5 +1,5 @@
 .subckt rontemp_frontend vdd vss ip_int ic_int iref_d1 iref_d2 iref_dc iref_ri iref_rc
-+ ibq0 ibq1 ibq2 ibq3 ibq4 ibq5 ibq6 ibq7 ibq8 ibq9 ibq10
++ ibq0 ibq1 ibq2 ibq3 ibq4 ibq5 ibq6 ibq7 ibq8 ibq9 ibq10 ibq11 ibq12
 + ib_int1 ib_int2 ib_rint ib_cmp ib_sw
 
 * DELTA-VBE CORE
@@ -112,12 +112,12 @@ XRNd2p sd2p vss vss rppd w=2u l=308u
 XMNd2c kd2 vnc sd2c vss sg13_hv_nmos w=8u l=4u ng=2
 XRNd2c sd2c vss vss rppd w=2u l=308u
 
-* I_ref/4 for the comparator's DAC copy
-XMKdc iref_dc vcn kdc vss sg13_hv_nmos w=4u l=1u
-XMNdcp kdc vnp sdcp vss sg13_hv_nmos w=2u l=4u
-XRNdcp sdcp vss vss rppd w=0.5u l=308u
-XMNdcc kdc vnc sdcc vss sg13_hv_nmos w=2u l=4u
-XRNdcc sdcc vss vss rppd w=0.5u l=308u
+* 0.3 I_ref for the comparator's DAC copy, the d weight for a sample near mid-clock
+XMKdc iref_dc vcn kdc vss sg13_hv_nmos w=4.8u l=1u
+XMNdcp kdc vnp sdcp vss sg13_hv_nmos w=2.4u l=4u
+XRNdcp sdcp vss vss rppd w=0.6u l=308u
+XMNdcc kdc vnc sdcc vss sg13_hv_nmos w=2.4u l=4u
+XRNdcc sdcc vss vss rppd w=0.6u l=308u
 
 * I_ref/2 for the replica
 XMKri iref_ri vcn kri vss sg13_hv_nmos w=8u l=1u ng=2
@@ -178,6 +178,10 @@ XMQ9 ibq9 vq sq9 vdd sg13_hv_pmos w=4u l=4u
 XRQ9 vdd sq9 vss rppd w=1u l=290u
 XMQ10 ibq10 vq sq10 vdd sg13_hv_pmos w=4u l=4u
 XRQ10 vdd sq10 vss rppd w=1u l=290u
+XMQ11 ibq11 vq sq11 vdd sg13_hv_pmos w=4u l=4u
+XRQ11 vdd sq11 vss rppd w=1u l=290u
+XMQ12 ibq12 vq sq12 vdd sg13_hv_pmos w=4u l=4u
+XRQ12 vdd sq12 vss rppd w=1u l=290u
 
 * I_P for the CMFB amplifiers, the comparator and the switch drivers
 XMBint1 ib_int1 vgp sbint1 vdd sg13_hv_pmos w=8u l=4u ng=2

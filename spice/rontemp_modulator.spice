@@ -1,7 +1,7 @@
 * Second-order switched-current modulator: integrators, converters, comparator and switch
 
 .subckt rontemp_modulator vdd vss clk rst_int run trim0 trim1 trim2 trim3 trim4
-+ i1p i1n iref_d1 iref_d2 iref_dc ibq0 ibq1 ibq2 ibq3 ibq4 ibq5 ibq6
++ i1p i1n iref_d1 iref_d2 iref_dc ibq0 ibq1 ibq2 ibq3 ibq4 ibq5 ibq6 ibq7 ibq8
 + ib_int1 ib_int2 ib_cmp ib_sw cp cn d db
 
 * INTEGRATORS
@@ -15,9 +15,12 @@ xa2 vdd vss i1p i1n i2p i2n ibq2 rontemp_vcvcc
 xa3 vdd vss i1p i1n i2p i2n ibq3 rontemp_vcvcc
 
 * VCVCC_P AND VCVCC_2, PREDICTION INTO THE COMPARATOR
+* One unit on V1 against four on V2 weighs x1 at a/2 for a sample near mid-clock
 xp0 vdd vss i1p i1n cp cn ibq4 rontemp_vcvcc
 xq0 vdd vss i2p i2n cp cn ibq5 rontemp_vcvcc
 xq1 vdd vss i2p i2n cp cn ibq6 rontemp_vcvcc
+xq2 vdd vss i2p i2n cp cn ibq7 rontemp_vcvcc
+xq3 vdd vss i2p i2n cp cn ibq8 rontemp_vcvcc
 
 * COMPARATOR AND FEEDBACK SWITCH
 xcmp vdd vss clk cp cn d db ib_cmp rontemp_comparator
@@ -28,10 +31,10 @@ xdac vdd vss d db run iref_d1 iref_d2 iref_dc i1p i1n i2p i2n cp cn ib_sw rontem
 * V1 runs to integrator 1, four VCVCC_a units, VCVCC_p and the switch: about 150 um
 cw_i1p i1p vss 15f
 cw_i1n i1n vss 15f
-* V2 runs to integrator 2, four VCVCC_a outputs, VCVCC_2 and the switch: about 150 um
+* V2 runs to integrator 2, four VCVCC_a outputs, four VCVCC_2 units and the switch: about 150 um
 cw_i2p i2p vss 15f
 cw_i2n i2n vss 15f
-* comparator inputs collect three converters and the switch copy: about 200 um
+* comparator inputs collect five converters and the switch copy: about 200 um
 cw_cp cp vss 20f
 cw_cn cn vss 20f
 * decision to the switch drivers: about 100 um
