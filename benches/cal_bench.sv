@@ -10,7 +10,8 @@ module cal_case #(
   parameter real   OFFSET      = 0.0,
   parameter real   RATIO       = 0.0,
   parameter int    RESET_AT    = 0,       // clock after release of a second reset pulse, 0 for none
-  parameter int    SEED        = 1
+  parameter int    SEED        = 1,
+  parameter real   DUTY        = 0.5      // high time of clk over its period
 ) (
   input  logic clk,
   output int   failures,
@@ -67,9 +68,12 @@ module cal_case #(
     .bit_d    (bit_d)
   );
 
+  string label;
+  initial label = $sformatf("%s, %0d %% duty", NAME, int'(DUTY * 100.0));
+
   task automatic fail(input string message);
     failures++;
-    $display("FAIL %s: %s", NAME, message);
+    $display("FAIL %s: %s", label, message);
   endtask
 
   // CODE UPDATE AGAINST REPLICA RESET
@@ -95,7 +99,7 @@ module cal_case #(
   // SEQUENCE
   task automatic release_and_wait(output int clocks);
     @(negedge clk);
-    #(PERIOD_NS / 2 - 20.0) rst_n = 1'b1;      // 20 ns before the edge
+    #((1.0 - DUTY) * PERIOD_NS - 20.0) rst_n = 1'b1;      // 20 ns before the edge
     clocks = 0;
     while (!cal_done && clocks < 2 * CAL_LIMIT) begin
       @(posedge clk);
@@ -134,7 +138,7 @@ module cal_case #(
     release_and_wait(clocks);
     if (!cal_done) fail($sformatf("cal_done not reached in %0d clocks", clocks));
     else if (clocks > CAL_LIMIT) fail($sformatf("cal_done after %0d clocks, limit %0d", clocks, CAL_LIMIT));
-    $display("%s: cal_done after %0d clocks, first search %0d, trim %0d, ideal %0d (position %.2f)", NAME,
+    $display("%s: cal_done after %0d clocks, first search %0d, trim %0d, ideal %0d (position %.2f)", label,
              clocks, dut.code_first, trim, loop.ideal_code(), loop.ideal_position());
 
     first  = loop.search_code(1.0);
@@ -169,55 +173,110 @@ module cal_case #(
 endmodule
 
 
-module cal_bench;
+// Every case on a clock of one duty.
+module cal_set #(
+  parameter real DUTY = 0.5
+) (
+  output int failures,
+  output int clip_failures,
+  output int finished
+);
 
   localparam real PERIOD_NS = 62.5;
   localparam int  CASES = 9;
+  localparam int  CLIP_CASES = 4;
 
   logic clk = 1'b0;
-  always #(PERIOD_NS / 2) clk = !clk;
+  always begin
+    #((1.0 - DUTY) * PERIOD_NS) clk = 1'b1;
+    #(DUTY * PERIOD_NS) clk = 1'b0;
+  end
 
-  int   failures [CASES];
-  logic finished [CASES];
+  int   case_failures [CASES + CLIP_CASES];
+  logic case_finished [CASES + CLIP_CASES];
 
   // CASES
   // Positions are in main trim codes; a position 0.1 from a half code checks that each search
   // rounds through the replica's half-step smaller capacitor.
-  cal_case #(.NAME("low end"),       .POSITION(2.0),  .EXPECT_CODE(2))
-    low_end (.clk(clk), .failures(failures[0]), .finished(finished[0]));
-  cal_case #(.NAME("nominal"),       .POSITION(14.0), .EXPECT_CODE(14), .RATIO(0.25))
-    nominal (.clk(clk), .failures(failures[1]), .finished(finished[1]));
-  cal_case #(.NAME("high end"),      .POSITION(27.0), .EXPECT_CODE(27), .RATIO(-0.25))
-    high_end (.clk(clk), .failures(failures[2]), .finished(finished[2]));
-  cal_case #(.NAME("below half"),    .POSITION(9.4),  .EXPECT_CODE(9))
-    below_half (.clk(clk), .failures(failures[3]), .finished(finished[3]));
-  cal_case #(.NAME("above half"),    .POSITION(9.6),  .EXPECT_CODE(10))
-    above_half (.clk(clk), .failures(failures[4]), .finished(finished[4]));
-  cal_case #(.NAME("odd code"),      .POSITION(21.1), .EXPECT_CODE(21), .RATIO(0.1))
-    odd_code (.clk(clk), .failures(failures[5]), .finished(finished[5]));
-  cal_case #(.NAME("offset high"),   .POSITION(17.3), .EXPECT_CODE(17), .TOLERANCE(1), .OFFSET(0.3e-6))
-    offset_high (.clk(clk), .failures(failures[6]), .finished(finished[6]));
-  cal_case #(.NAME("offset low"),    .POSITION(6.7),  .EXPECT_CODE(7),  .TOLERANCE(1), .OFFSET(-0.3e-6))
-    offset_low (.clk(clk), .failures(failures[7]), .finished(finished[7]));
-  cal_case #(.NAME("reset mid-search"), .POSITION(5.0), .EXPECT_CODE(5), .RESET_AT(40), .SEED(3))
-    reset_mid (.clk(clk), .failures(failures[8]), .finished(finished[8]));
+  cal_case #(.NAME("low end"),       .POSITION(2.0),  .EXPECT_CODE(2), .DUTY(DUTY))
+    low_end (.clk(clk), .failures(case_failures[0]), .finished(case_finished[0]));
+  cal_case #(.NAME("nominal"),       .POSITION(14.0), .EXPECT_CODE(14), .RATIO(0.25), .DUTY(DUTY))
+    nominal (.clk(clk), .failures(case_failures[1]), .finished(case_finished[1]));
+  cal_case #(.NAME("high end"),      .POSITION(27.0), .EXPECT_CODE(27), .RATIO(-0.25), .DUTY(DUTY))
+    high_end (.clk(clk), .failures(case_failures[2]), .finished(case_finished[2]));
+  cal_case #(.NAME("below half"),    .POSITION(9.4),  .EXPECT_CODE(9), .DUTY(DUTY))
+    below_half (.clk(clk), .failures(case_failures[3]), .finished(case_finished[3]));
+  cal_case #(.NAME("above half"),    .POSITION(9.6),  .EXPECT_CODE(10), .DUTY(DUTY))
+    above_half (.clk(clk), .failures(case_failures[4]), .finished(case_finished[4]));
+  cal_case #(.NAME("odd code"),      .POSITION(21.1), .EXPECT_CODE(21), .RATIO(0.1), .DUTY(DUTY))
+    odd_code (.clk(clk), .failures(case_failures[5]), .finished(case_finished[5]));
+  cal_case #(.NAME("offset high"),   .POSITION(17.3), .EXPECT_CODE(17), .TOLERANCE(1), .OFFSET(0.3e-6),
+             .DUTY(DUTY))
+    offset_high (.clk(clk), .failures(case_failures[6]), .finished(case_finished[6]));
+  cal_case #(.NAME("offset low"),    .POSITION(6.7),  .EXPECT_CODE(7),  .TOLERANCE(1), .OFFSET(-0.3e-6),
+             .DUTY(DUTY))
+    offset_low (.clk(clk), .failures(case_failures[7]), .finished(case_finished[7]));
+  cal_case #(.NAME("reset mid-search"), .POSITION(5.0), .EXPECT_CODE(5), .RESET_AT(40), .SEED(3),
+             .DUTY(DUTY))
+    reset_mid (.clk(clk), .failures(case_failures[8]), .finished(case_finished[8]));
+
+  // OFFSET AT THE ENDS OF THE TRIM
+  // With 0.4 uA of offset a search would need about five codes beyond the two spare ones, so
+  // one search clips at 0 or 31. These are counted apart from the cases above.
+  cal_case #(.NAME("clip low end, +0.4 uA"),  .POSITION(2.0),  .EXPECT_CODE(2),  .TOLERANCE(1),
+             .OFFSET(0.4e-6),  .DUTY(DUTY), .SEED(5))
+    clip_low_plus (.clk(clk), .failures(case_failures[9]), .finished(case_finished[9]));
+  cal_case #(.NAME("clip low end, -0.4 uA"),  .POSITION(2.0),  .EXPECT_CODE(2),  .TOLERANCE(1),
+             .OFFSET(-0.4e-6), .DUTY(DUTY), .SEED(6))
+    clip_low_minus (.clk(clk), .failures(case_failures[10]), .finished(case_finished[10]));
+  cal_case #(.NAME("clip high end, +0.4 uA"), .POSITION(29.0), .EXPECT_CODE(29), .TOLERANCE(1),
+             .OFFSET(0.4e-6),  .DUTY(DUTY), .SEED(7))
+    clip_high_plus (.clk(clk), .failures(case_failures[11]), .finished(case_finished[11]));
+  cal_case #(.NAME("clip high end, -0.4 uA"), .POSITION(29.0), .EXPECT_CODE(29), .TOLERANCE(1),
+             .OFFSET(-0.4e-6), .DUTY(DUTY), .SEED(8))
+    clip_high_minus (.clk(clk), .failures(case_failures[12]), .finished(case_finished[12]));
 
   // RESULT
-  initial begin
-    int total;
-    int done;
-    done = 0;
-    repeat (2000) begin
-      @(posedge clk);
-      done = 0;
-      foreach (finished[index]) done += finished[index];
-      if (done == CASES) break;
-    end
+  // A case that never finishes counts as one failure.
+  always @(posedge clk) begin
+    int total, clipped, done;
     total = 0;
-    foreach (failures[index]) total += failures[index];
-    total += CASES - done;
-    if (done != CASES) $display("FAIL %0d cases did not finish", CASES - done);
-    $display("bench_failures = %0d", total);
+    clipped = 0;
+    done = 0;
+    for (int index = 0; index < CASES + CLIP_CASES; index++) begin
+      done += case_finished[index];
+      if (index < CASES) total += case_failures[index] + !case_finished[index];
+      else clipped += case_failures[index] + !case_finished[index];
+    end
+    failures = total;
+    clip_failures = clipped;
+    finished = done;
+  end
+
+endmodule
+
+
+module cal_bench;
+
+  localparam real PERIOD_NS = 62.5;
+  localparam int  CASES_A_SET = 13;
+
+  int failures_40, clip_failures_40, finished_40;
+  int failures_60, clip_failures_60, finished_60;
+
+  cal_set #(.DUTY(0.4)) duty_40 (.failures(failures_40), .clip_failures(clip_failures_40), .finished(finished_40));
+  cal_set #(.DUTY(0.6)) duty_60 (.failures(failures_60), .clip_failures(clip_failures_60), .finished(finished_60));
+
+  initial begin
+    repeat (2000) begin
+      #(PERIOD_NS);
+      if (finished_40 == CASES_A_SET && finished_60 == CASES_A_SET) break;
+    end
+    #(PERIOD_NS);
+    if (finished_40 + finished_60 != 2 * CASES_A_SET)
+      $display("FAIL %0d cases did not finish", 2 * CASES_A_SET - finished_40 - finished_60);
+    $display("bench_failures = %0d", failures_40 + failures_60);
+    $display("offset_clip_failures = %0d", clip_failures_40 + clip_failures_60);
     $display("logic bench finished");
     $finish;
   end

@@ -1,27 +1,36 @@
-// Real-number model of the rontemp modulator loop and calibration replica, clocked at 16 MHz.
+// Real-number model of the rontemp modulator loop and calibration replica.
 
 `timescale 1ns / 1ps
 
 module rontemp_loop #(
   // clock and reference, from the plan's signal scaling
-  parameter real PERIOD_NS    = 62.5,
-  parameter real I_REF        = 10e-6,
-  parameter real INPUT_RATIO  = 0.0,      // (I_P - I_C) / I_ref held by the front end
+  parameter real PERIOD_NS      = 62.5,     // for the ideal code only; the loop runs on clk
+  parameter real I_REF          = 10e-6,
+  parameter real INPUT_RATIO    = 0.0,      // (I_P - I_C) / I_ref held by the front end
+  parameter real SINE_AMPLITUDE = 0.0,      // sine added to the input, in I_ref
+  parameter real SINE_HZ        = 0.0,
 
   // one converter unit, a quarter of the plan's gm_a of 25 uS
-  parameter real GM_UNIT      = 6.25e-6,
+  parameter real GM_UNIT        = 6.25e-6,
+
+  // converter units and the comparator's share of I_ref, as built
+  parameter real UNITS_A        = 4.0,      // VCVCC_a, V1 into integrator 2
+  parameter real UNITS_P        = 1.0,      // VCVCC_p, V1 into the comparator
+  parameter real UNITS_2        = 4.0,      // VCVCC_2, V2 into the comparator
+  parameter real UNITS_REPLICA  = 4.0,
+  parameter real DAC_COPY       = 0.3,
 
   // integrator 1 with its loads at tt, from the integrator cell and the trim table
-  parameter real C_FIXED      = 2.507e-12,
-  parameter real C_STEP       = 43.3e-15,
-  parameter real REPLICA_SHORT_STEPS = 0.5,   // replica capacitor below the main ones, replica cell
+  parameter real C_FIXED        = 2.507e-12,
+  parameter real C_STEP         = 43.3e-15,
+  parameter real REPLICA_SHORT_STEPS = 0.5, // replica capacitor below the main ones, replica cell
 
-  // comparator offset (cp - cn), from the plan's timing the decision time after the edge, and
-  // the release of the first stage at tt from the comparator's early-release note
-  parameter real OFFSET       = 0.0,
-  parameter real SAMPLE_NS    = 13.3,
-  parameter real DECIDE_NS    = 25.0,
-  parameter int  SEED         = 1
+  // comparator offset (cp - cn), feedback switch delay after the rising edge, and the
+  // decision delay after the falling edge that releases the first stage
+  parameter real OFFSET         = 0.0,
+  parameter real SWITCH_NS      = 1.5,
+  parameter real DECIDE_NS      = 10.0,
+  parameter int  SEED           = 1
 ) (
   input  logic       clk,
   input  logic       rst_int,
@@ -35,21 +44,27 @@ module rontemp_loop #(
   output logic       bit_d
 );
 
-  localparam real T = PERIOD_NS * 1e-9;
+  localparam real T  = PERIOD_NS * 1e-9;
+  localparam real PI = 3.14159265358979323846;
 
-  // CONVERTER UNITS
-  // With 4*gm*T/C = 0.5 after trim these counts give a = 0.5 and the comparator scale s = 1/4.
-  localparam real UNITS_A       = 4.0;        // VCVCC_a, V1 into integrator 2
-  localparam real UNITS_P       = 1.0;        // VCVCC_p, V1 into the comparator
-  localparam real UNITS_2       = 2.0;        // VCVCC_2, V2 into the comparator
-  localparam real UNITS_REPLICA = 4.0;
-  localparam real DAC_COPY      = 0.25;       // comparator's share of I_ref
+  // With 4*gm*T/C = 0.5 after trim, UNITS_A gives a = 0.5 and the comparator weighs x2, x1 and
+  // d as 1, UNITS_P/UNITS_2 and 8*DAC_COPY/UNITS_2 (1, 0.25 and 0.6 as built).
 
-  // LEVEL SHIFTERS
+  // TIMING LIMITS
+  // The sample must follow the switch and the decision must land before the next rising edge.
+  // Both delays are added to an edge, never subtracted, so neither can turn negative.
+  initial begin
+    if (SWITCH_NS < 0.0 || DECIDE_NS <= 0.0)
+      $fatal(1, "rontemp_loop: SWITCH_NS %.3f must be at least 0 and DECIDE_NS %.3f above 0",
+             SWITCH_NS, DECIDE_NS);
+  end
+
+  // LEVEL SHIFTERS AND RETIMING FLIP-FLOP
   // The window controls are retimed on the rising edge in the vdd domain, so the replica sees
   // them one clock after the logic set them. The trim and cal_en are shifted only.
   logic rst_int_v, run_v, rep_rst_v, rep_int_v, rep_conn_v, swap_v;
   logic rep_conn_before;                      // connected in the clock before, inputs precharged
+  logic q = 1'b0;                             // RS latch
 
   always_ff @(posedge clk) begin
     rst_int_v       <= rst_int;
@@ -59,6 +74,7 @@ module rontemp_loop #(
     rep_conn_v      <= rep_conn;
     swap_v          <= swap;
     rep_conn_before <= rep_conn_v;
+    bit_d           <= q;
   end
 
   // CAPACITOR ARRAYS
@@ -66,11 +82,13 @@ module rontemp_loop #(
     capacitance = fixed + C_STEP * code;
   endfunction
 
-  real c_main, c_replica;
-  always @* begin
-    c_main    = capacitance(trim, C_FIXED);
+  function automatic real c_main();
+    c_main = capacitance(trim, C_FIXED);
+  endfunction
+
+  function automatic real c_replica();
     c_replica = capacitance(trim, C_FIXED - REPLICA_SHORT_STEPS * C_STEP);
-  end
+  endfunction
 
   // IDEAL CODE
   // The gain target 2*gm*T/C = 1 with the replica's four units, rounded to the nearest main code.
@@ -102,16 +120,80 @@ module rontemp_loop #(
       if (gain_high(code, offset_sign)) search_code = code;
   endfunction
 
-  // REPLICA INTEGRATOR
+  // INPUT
+  // Charge of the input over [start, stop] and its time integral from start, exact for the sine.
+  function automatic real input_charge(input real start, input real stop);
+    real omega;
+    input_charge = INPUT_RATIO * I_REF * (stop - start);
+    if (SINE_AMPLITUDE != 0.0) begin
+      omega = 2.0 * PI * SINE_HZ;
+      input_charge += SINE_AMPLITUDE * I_REF * ($cos(omega * start) - $cos(omega * stop)) / omega;
+    end
+  endfunction
+
+  function automatic real input_charge_integral(input real start, input real stop);
+    real omega, span;
+    span = stop - start;
+    input_charge_integral = 0.5 * INPUT_RATIO * I_REF * span * span;
+    if (SINE_AMPLITUDE != 0.0) begin
+      omega = 2.0 * PI * SINE_HZ;
+      input_charge_integral += SINE_AMPLITUDE * I_REF *
+        (span * $cos(omega * start) / omega - ($sin(omega * stop) - $sin(omega * start)) / (omega * omega));
+    end
+  endfunction
+
+  // STATE
+  real v1 = 0.0;
+  real v2 = 0.0;
+  real v_replica = 0.0;
+  real d  = 0.0;                              // feedback switch, +1 or -1 while running
+  real held [0:4] = '{0.0, 0.0, 0.0, 0.0, 0.0};  // charge of a switched-off segment, as a voltage
+  logic [4:0] trim_before = 5'd0;
+
+  // controls as the switches see them, from the retimed ones at each switch instant
+  logic main_reset = 1'b1;
+  logic replica_reset = 1'b1;
+  logic replica_integrating = 1'b0;
+  real  t_last = 0.0;                         // s, states are exact up to here
+
+  // INTEGRATORS
+  // Between two events every current is constant except the sine, so with k = gm_a/C
+  //   v1(t) = v1 + (Q_in(t) - d*I_ref*t)/C
+  //   v2(t) = v2 + (k*(v1*t + integral of (Q_in - d*I_ref*t)/C) - d*I_ref*t)/C
+  task automatic advance();
+    real now, span, charge, charge_integral;
+    now  = $realtime * 1e-9;
+    span = now - t_last;
+    if (span > 0.0) begin
+      if (main_reset) begin
+        v1 = 0.0;
+        v2 = 0.0;
+      end else begin
+        charge          = input_charge(t_last, now) - d * I_REF * span;
+        charge_integral = input_charge_integral(t_last, now) - 0.5 * d * I_REF * span * span;
+        v2 += (UNITS_A * GM_UNIT * (v1 * span + charge_integral / c_main()) - d * I_REF * span) / c_main();
+        v1 += charge / c_main();
+      end
+
+      if (replica_reset) v_replica = 0.0;
+      else if (replica_integrating) v_replica += 0.5 * I_REF * span / c_replica();
+      t_last = now;
+    end
+  endtask
+
+  task automatic clear_replica();
+    v_replica = 0.0;
+    for (int index = 0; index < 5; index++)
+      if (trim[index]) held[index] = 0.0;
+  endtask
+
+  // REPLICA TRIM
   // A trim segment switched off keeps its charge on its floating bottom plate and brings it
   // back when it is switched on again. Only the replica reset clears it, so a code that moves
   // after the reset has ended carries old charge into the integration.
-  real v_replica = 0.0;
-  real held [0:4];                            // charge of a switched-off segment, as a voltage
-  logic [4:0] trim_before = 5'd0;
-
   always @(trim) begin
     real charge, total;
+    advance();
     charge = capacitance(trim_before, C_FIXED - REPLICA_SHORT_STEPS * C_STEP) * v_replica;
     total  = C_FIXED - REPLICA_SHORT_STEPS * C_STEP;
     for (int index = 0; index < 5; index++) begin
@@ -124,66 +206,43 @@ module rontemp_loop #(
     end
     v_replica   = charge / total;
     trim_before = trim;
+    if (replica_reset) clear_replica();
   end
 
-  // MAIN INTEGRATORS
-  real v1 = 0.0;
-  real v2 = 0.0;
-  real d  = 0.0;                              // feedback switch, +1 or -1 while running
-
-  // CLOCK PERIOD
-  // Each rising edge closes the period that ended, with the controls and switch position that
-  // held through it, and then moves the switch to the flip-flop's decision.
-  logic q = 1'b0;                             // RS latch
+  // FEEDBACK SWITCH
+  // The switch and the retimed controls move SWITCH_NS after the rising edge. d follows the
+  // flip-flop only while running, since run also turns the comparator's DAC copy on.
+  realtime switched_at = 0.0;
+  realtime rose_at = 0.0;
 
   always @(posedge clk) begin
-    real i_input, v1_mean;
-    i_input = INPUT_RATIO * I_REF;
-
-    if (rst_int_v) begin
-      v1 = 0.0;
-      v2 = 0.0;
-    end else begin
-      // V1 ramps through the period, so integrator 2 takes its mean
-      v1_mean = v1 + 0.5 * (i_input - d * I_REF) * T / c_main;
-      v2 += (UNITS_A * GM_UNIT * v1_mean - d * I_REF) * T / c_main;
-      v1 += (i_input - d * I_REF) * T / c_main;
-    end
-
-    if (rep_rst_v) begin
-      v_replica = 0.0;
-      for (int index = 0; index < 5; index++)
-        if (trim[index]) held[index] = 0.0;
-    end else if (rep_int_v) begin
-      v_replica += 0.5 * I_REF * T / c_replica;
-    end
-
-    bit_d <= q;
-    d = run ? (q ? 1.0 : -1.0) : 0.0;         // run is the value run_v takes at this edge
+    rose_at = $realtime;
+    #(SWITCH_NS);
+    advance();
+    main_reset          = rst_int_v;
+    replica_reset       = rep_rst_v;
+    replica_integrating = rep_int_v;
+    d = run_v ? (bit_d ? 1.0 : -1.0) : 0.0;
+    if (replica_reset) clear_replica();
+    switched_at = $realtime;
   end
 
   // COMPARATOR
-  // It samples when its first stage is released, with the integrators ramped to that instant.
-  // The replica term counts only after a clock of precharge; a comparison with no input decides
-  // at random, so a decision read at the wrong clock is noise.
+  // The falling edge releases the first stage, which samples s*(I2 + a*I1 - d); the RS latch
+  // holds the decision DECIDE_NS later. The replica term counts only after a clock of
+  // precharge, and a comparison with no input decides at random, so a decision read at the
+  // wrong clock is noise.
   real i_loop, i_replica, i_compare;
   int  seed = SEED;
+  realtime decided_at = -1.0;
 
-  always @(posedge clk) begin
-    real t_sample, v1_sample, v2_sample;
+  always @(negedge clk) begin
     logic decision;
-    #(SAMPLE_NS);
+    if (switched_at < rose_at)
+      $error("rontemp_loop: sample at %0t before the switch moved (SWITCH_NS %.3f)", $realtime, SWITCH_NS);
+    advance();
 
-    t_sample  = SAMPLE_NS * 1e-9;
-    v1_sample = v1;
-    v2_sample = v2;
-    if (!rst_int_v) begin
-      v1_sample += (INPUT_RATIO - d) * I_REF * t_sample / c_main;
-      v2_sample += (UNITS_A * GM_UNIT * 0.5 * (v1 + v1_sample) - d * I_REF) * t_sample / c_main;
-    end
-
-    // s*(I2 + a*I1 - d), the predicted next state of integrator 2
-    i_loop = UNITS_2 * GM_UNIT * v2_sample + UNITS_P * GM_UNIT * v1_sample - DAC_COPY * d * I_REF;
+    i_loop    = UNITS_2 * GM_UNIT * v2 + UNITS_P * GM_UNIT * v1 - DAC_COPY * d * I_REF;
     i_replica = UNITS_REPLICA * GM_UNIT * v_replica - 0.5 * I_REF;
     if (swap_v) i_replica = -i_replica;
 
@@ -195,7 +254,15 @@ module rontemp_loop #(
       decision = $urandom(seed) & 1;
     else
       decision = i_compare > 0.0;
-    q <= #(DECIDE_NS - SAMPLE_NS) decision;
+    q <= #(DECIDE_NS) decision;
+    decided_at = $realtime + DECIDE_NS;
+  end
+
+  // The flip-flop takes the latch on the rising edge; a decision still under way is a setup miss.
+  always @(posedge clk) begin
+    if (decided_at >= $realtime)
+      $error("rontemp_loop: decision due at %0t, after the rising edge at %0t (DECIDE_NS %.3f)",
+             decided_at, $realtime, DECIDE_NS);
   end
 
 endmodule

@@ -6,10 +6,12 @@ import sys
 RTL = ["rtl/rontemp_cal.sv"]
 MODEL = ["model/rontemp_loop.sv"]
 
-# bench name, top module, sources, figure, line that closes a finished run
+# bench name, top module, sources, figures, line that closes a finished run
+# offset_clip_failures counts the cases whose offset makes a search clip at an end of the trim.
 BENCHES = [
-    ("cal_reset", "cal_reset", ["benches/cal_reset.sv"] + RTL, "reset_unknowns", "reset test finished"),
-    ("cal_bench", "cal_bench", ["benches/cal_bench.sv"] + MODEL + RTL, "bench_failures", "logic bench finished"),
+    ("cal_reset", "cal_reset", ["benches/cal_reset.sv"] + RTL, ["reset_unknowns"], "reset test finished"),
+    ("cal_bench", "cal_bench", ["benches/cal_bench.sv"] + MODEL + RTL,
+     ["bench_failures", "offset_clip_failures"], "logic bench finished"),
 ]
 
 
@@ -39,7 +41,7 @@ def main():
     directory = os.environ.get("SIGNOFF_DIR", os.path.join(root, "build", "logic"))
     os.makedirs(directory, exist_ok=True)
     try:
-        for name, top, sources, figure_name, marker in BENCHES:
+        for name, top, sources, figure_names, marker in BENCHES:
             image = os.path.join(directory, f"{name}.vvp")
             run(["iverilog", "-g2012", "-o", image, "-s", top] + [os.path.join(root, source) for source in sources],
                 directory)
@@ -49,7 +51,9 @@ def main():
             for line in text.splitlines():
                 if line.startswith("FAIL") or line.startswith("unknown"):
                     print(line)
-            print(f"{figure_name} = {figure(text, figure_name, marker)}")
+            counts = [(figure_name, figure(text, figure_name, marker)) for figure_name in figure_names]
+            for figure_name, count in counts:
+                print(f"{figure_name} = {count}")
     except LogicError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,20 @@ def test_count_of_finished_run():
     assert logic.figure(FINISHED, "bench_failures", "logic bench finished") == 3
 
 
+def test_clip_count_is_apart_from_bench_failures():
+    text = "bench_failures = 0\noffset_clip_failures = 8\nlogic bench finished\n"
+    assert logic.figure(text, "bench_failures", "logic bench finished") == 0
+    assert logic.figure(text, "offset_clip_failures", "logic bench finished") == 8
+    swapped = "offset_clip_failures = 0\nbench_failures = 8\nlogic bench finished\n"
+    assert logic.figure(swapped, "bench_failures", "logic bench finished") == 8
+    assert logic.figure(swapped, "offset_clip_failures", "logic bench finished") == 0
+
+
+def test_missing_clip_count_fails():
+    with pytest.raises(logic.LogicError):
+        logic.figure("bench_failures = 0\nlogic bench finished\n", "offset_clip_failures", "logic bench finished")
+
+
 def test_other_figure_is_not_taken():
     text = "reset_unknowns = 0\nbench_failures = 2\nreset test finished\n"
     assert logic.figure(text, "reset_unknowns", "reset test finished") == 0
