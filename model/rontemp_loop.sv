@@ -239,7 +239,7 @@ module rontemp_loop #(
   always @(negedge clk) begin
     logic decision;
     if (switched_at < rose_at)
-      $error("rontemp_loop: sample at %0t before the switch moved (SWITCH_NS %.3f)", $realtime, SWITCH_NS);
+      $error("rontemp_loop: sample at %.3f ns before the switch moved (SWITCH_NS %.3f)", $realtime, SWITCH_NS);
     advance();
 
     i_loop    = UNITS_2 * GM_UNIT * v2 + UNITS_P * GM_UNIT * v1 - DAC_COPY * d * I_REF;
@@ -261,7 +261,7 @@ module rontemp_loop #(
   // The flip-flop takes the latch on the rising edge; a decision still under way is a setup miss.
   always @(posedge clk) begin
     if (decided_at >= $realtime)
-      $error("rontemp_loop: decision due at %0t, after the rising edge at %0t (DECIDE_NS %.3f)",
+      $error("rontemp_loop: decision due at %.3f ns, after the rising edge at %.3f ns (DECIDE_NS %.3f)",
              decided_at, $realtime, DECIDE_NS);
   end
 
