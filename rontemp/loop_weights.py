@@ -108,36 +108,45 @@ def worst(values):
     return key, values[key]
 
 
-def study(work, root=".", workers=2, clocks=CLOCKS):
-    signal_hz = SIGNAL_BIN * CLOCK_HZ / clocks
-    jobs = []
-    for (units_2, dac_copy), duty, amplitude in itertools.product(
-            itertools.product(UNITS_2, DAC_COPIES), DUTIES, AMPLITUDES):
-        jobs.append((units_2, dac_copy, duty, amplitude))
-    for duty, amplitude in itertools.product(TAU_END_DUTIES, AMPLITUDES):
-        jobs.append(BUILT + (duty, amplitude))
+def study(work, root=".", workers=2, clocks=CLOCKS, sets=None, bins=(SIGNAL_BIN,), tau_ends=True):
+    """SQNR in dB keyed by (VCVCC_2 units, DAC copy, duty, amplitude, sine bin)."""
+    sets = sets or list(itertools.product(UNITS_2, DAC_COPIES))
+    jobs = list(itertools.product(sets, DUTIES, AMPLITUDES, bins))
+    if tau_ends:
+        jobs += list(itertools.product([BUILT], TAU_END_DUTIES, AMPLITUDES, bins))
 
     def one(job):
-        units_2, dac_copy, duty, amplitude = job
-        name = f"u{units_2}_c{dac_copy:.2f}_d{duty:.4f}_a{amplitude:.1f}"
+        (units_2, dac_copy), duty, amplitude, signal_bin = job
+        signal_hz = signal_bin * CLOCK_HZ / clocks
+        name = f"u{units_2}_c{dac_copy:.2f}_d{duty:.4f}_a{amplitude:.1f}_b{signal_bin}"
         levels = run_model(work, name, root, UNITS_2=float(units_2), DAC_COPY=dac_copy, DUTY=duty,
                            AMPLITUDE=amplitude, SINE_HZ=signal_hz, CLOCKS=clocks,
                            SWITCH_NS=SWITCH_NS, DECIDE_NS=DECIDE_NS)
-        return job, sqnr_db(levels, signal_hz)
+        return (units_2, dac_copy, duty, amplitude, signal_bin), sqnr_db(levels, signal_hz)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return dict(pool.map(one, jobs))
 
 
-def table(results):
+def over_bins(results, key, bins):
+    """Mean and range in dB of one point over the sine frequencies."""
+    values = [results[key + (signal_bin,)] for signal_bin in bins]
+    return float(np.mean(values)), min(values), max(values)
+
+
+def table(results, sets, bins):
     """Rows of the weight table: per weight set and amplitude, SQNR at each duty and the worst."""
     lines = []
-    for units_2, dac_copy in itertools.product(UNITS_2, DAC_COPIES):
+    for units_2, dac_copy in sets:
         x1, dw = weights(units_2, dac_copy)
         for amplitude in AMPLITUDES:
-            row = {duty: results[(units_2, dac_copy, duty, amplitude)] for duty in DUTIES}
-            duty, low = worst(row)
-            cells = " | ".join(f"{row[duty_]:.1f}" for duty_ in DUTIES)
+            row = {duty: over_bins(results, (units_2, dac_copy, duty, amplitude), bins) for duty in DUTIES}
+            duty, low = worst({duty_: row[duty_][0] for duty_ in DUTIES})
+            if len(bins) > 1:
+                cells = " | ".join(f"{row[duty_][0]:.1f} ({row[duty_][1]:.1f} to {row[duty_][2]:.1f})"
+                                   for duty_ in DUTIES)
+            else:
+                cells = " | ".join(f"{row[duty_][0]:.1f}" for duty_ in DUTIES)
             lines.append(f"| {units_2} | {dac_copy:.2f} | {x1:.3f} | {dw:.2f} | {amplitude:.1f} | {cells} | "
                          f"{low:.1f} at {duty * 100:.0f} % |")
     return lines
@@ -148,23 +157,34 @@ def main(argv=None):
     parser.add_argument("--work", default=os.path.join("build", "loop_weights"))
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--clocks", type=int, default=CLOCKS)
+    parser.add_argument("--bins", type=int, nargs="+", default=[SIGNAL_BIN],
+                        help="sine frequencies in bins of the record; the table gives their mean")
+    parser.add_argument("--sets", nargs="+", metavar="UNITS_2:COPY",
+                        help="weight sets to run, for example 4:0.3; all nine by default")
     arguments = parser.parse_args(argv)
     try:
-        results = study(arguments.work, workers=arguments.workers, clocks=arguments.clocks)
-    except WeightsError as error:
+        sets = None
+        if arguments.sets:
+            sets = [(int(item.split(":")[0]), float(item.split(":")[1])) for item in arguments.sets]
+        sets = sets or list(itertools.product(UNITS_2, DAC_COPIES))
+        results = study(arguments.work, workers=arguments.workers, clocks=arguments.clocks, sets=sets,
+                        bins=arguments.bins)
+    except (WeightsError, ValueError, IndexError) as error:
         print(f"loop weight study failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"{arguments.clocks} clocks, sine at {SIGNAL_BIN * CLOCK_HZ / arguments.clocks:.1f} Hz, "
-          f"switch {SWITCH_NS} ns, decision {DECIDE_NS} ns, tau = duty - {SWITCH_NS / PERIOD_NS:.3f}")
+    frequencies = ", ".join(f"{signal_bin * CLOCK_HZ / arguments.clocks:.1f}" for signal_bin in arguments.bins)
+    print(f"{arguments.clocks} clocks, sine at {frequencies} Hz, switch {SWITCH_NS} ns, decision {DECIDE_NS} ns, "
+          f"tau = duty - {SWITCH_NS / PERIOD_NS:.3f}")
     print("| VCVCC_2 units | DAC copy (I_ref) | x1 weight | d weight | amplitude (I_ref) | "
           + " | ".join(f"SQNR at {duty * 100:.0f} % (tau {tau(duty):.3f}), dB" for duty in DUTIES)
           + " | worst, dB |")
-    for line in table(results):
+    for line in table(results, sets, arguments.bins):
         print(line)
     for duty, amplitude in itertools.product(TAU_END_DUTIES, AMPLITUDES):
+        mean, low, high = over_bins(results, BUILT + (duty, amplitude), arguments.bins)
         print(f"built weights, tau {tau(duty):.2f} (duty {duty * 100:.1f} %), amplitude {amplitude:.1f}: "
-              f"{results[BUILT + (duty, amplitude)]:.1f} dB")
+              f"{mean:.1f} dB ({low:.1f} to {high:.1f})")
     return 0
 
 
