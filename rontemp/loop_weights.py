@@ -108,12 +108,13 @@ def worst(values):
     return key, values[key]
 
 
-def study(work, root=".", workers=2, clocks=CLOCKS, sets=None, bins=(SIGNAL_BIN,), tau_ends=True):
+def study(work, root=".", workers=2, clocks=CLOCKS, sets=None, bins=(SIGNAL_BIN,), amplitudes=AMPLITUDES,
+          tau_ends=True):
     """SQNR in dB keyed by (VCVCC_2 units, DAC copy, duty, amplitude, sine bin)."""
     sets = sets or list(itertools.product(UNITS_2, DAC_COPIES))
-    jobs = list(itertools.product(sets, DUTIES, AMPLITUDES, bins))
+    jobs = list(itertools.product(sets, DUTIES, amplitudes, bins))
     if tau_ends:
-        jobs += list(itertools.product([BUILT], TAU_END_DUTIES, AMPLITUDES, bins))
+        jobs += list(itertools.product([BUILT], TAU_END_DUTIES, amplitudes, bins))
 
     def one(job):
         (units_2, dac_copy), duty, amplitude, signal_bin = job
@@ -134,12 +135,12 @@ def over_bins(results, key, bins):
     return float(np.mean(values)), min(values), max(values)
 
 
-def table(results, sets, bins):
+def table(results, sets, bins, amplitudes=AMPLITUDES):
     """Rows of the weight table: per weight set and amplitude, SQNR at each duty and the worst."""
     lines = []
     for units_2, dac_copy in sets:
         x1, dw = weights(units_2, dac_copy)
-        for amplitude in AMPLITUDES:
+        for amplitude in amplitudes:
             row = {duty: over_bins(results, (units_2, dac_copy, duty, amplitude), bins) for duty in DUTIES}
             duty, low = worst({duty_: row[duty_][0] for duty_ in DUTIES})
             if len(bins) > 1:
@@ -159,6 +160,7 @@ def main(argv=None):
     parser.add_argument("--clocks", type=int, default=CLOCKS)
     parser.add_argument("--bins", type=int, nargs="+", default=[SIGNAL_BIN],
                         help="sine frequencies in bins of the record; the table gives their mean")
+    parser.add_argument("--amplitudes", type=float, nargs="+", default=AMPLITUDES, help="sine amplitudes in I_ref")
     parser.add_argument("--sets", nargs="+", metavar="UNITS_2:COPY",
                         help="weight sets to run, for example 4:0.3; all nine by default")
     arguments = parser.parse_args(argv)
@@ -168,7 +170,7 @@ def main(argv=None):
             sets = [(int(item.split(":")[0]), float(item.split(":")[1])) for item in arguments.sets]
         sets = sets or list(itertools.product(UNITS_2, DAC_COPIES))
         results = study(arguments.work, workers=arguments.workers, clocks=arguments.clocks, sets=sets,
-                        bins=arguments.bins)
+                        bins=arguments.bins, amplitudes=arguments.amplitudes)
     except (WeightsError, ValueError, IndexError) as error:
         print(f"loop weight study failed: {error}", file=sys.stderr)
         return 1
@@ -179,9 +181,9 @@ def main(argv=None):
     print("| VCVCC_2 units | DAC copy (I_ref) | x1 weight | d weight | amplitude (I_ref) | "
           + " | ".join(f"SQNR at {duty * 100:.0f} % (tau {tau(duty):.3f}), dB" for duty in DUTIES)
           + " | worst, dB |")
-    for line in table(results, sets, arguments.bins):
+    for line in table(results, sets, arguments.bins, arguments.amplitudes):
         print(line)
-    for duty, amplitude in itertools.product(TAU_END_DUTIES, AMPLITUDES):
+    for duty, amplitude in itertools.product(TAU_END_DUTIES, arguments.amplitudes):
         mean, low, high = over_bins(results, BUILT + (duty, amplitude), arguments.bins)
         print(f"built weights, tau {tau(duty):.2f} (duty {duty * 100:.1f} %), amplitude {amplitude:.1f}: "
               f"{mean:.1f} dB ({low:.1f} to {high:.1f})")

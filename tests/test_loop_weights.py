@@ -97,3 +97,60 @@ def test_model_stops_on_late_decision(tmp_path):
 def test_model_refuses_negative_decision_delay(tmp_path):
     with pytest.raises(lw.WeightsError):
         lw.run_model(str(tmp_path), "negative", ROOT, DECIDE_NS=-5.0, CLOCKS=64)
+
+
+def reference_comparator(bits, duty, ratio, amplitude, signal_hz, weights=(0.5, 0.125, 0.3)):
+    """Comparator input of the loop's equations at each sample, from the model's own bits.
+
+    Normalised to I_ref*T/C with a = 0.5, integrated by RK4 between the switch instants and the
+    falling edges. The integrators leave reset at the switch instant of the first recorded bit.
+    """
+    period = 1.0 / lw.CLOCK_HZ
+    switch = lw.SWITCH_NS * 1e-9
+    omega = 2 * np.pi * signal_hz
+
+    def slope(t, state, d):
+        x1, x2 = state
+        return np.array([ratio + amplitude * np.sin(omega * t) - d, 0.5 * x1 - d]) / period
+
+    def step(state, start, stop, d, count=8):
+        h = (stop - start) / count
+        t = start
+        for _ in range(count):
+            k1 = slope(t, state, d)
+            k2 = slope(t + h / 2, state + h / 2 * k1, d)
+            k3 = slope(t + h / 2, state + h / 2 * k2, d)
+            k4 = slope(t + h, state + h * k3, d)
+            state = state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            t += h
+        return state
+
+    state = np.zeros(2)
+    values = []
+    for index, d in enumerate(bits[:-1]):
+        rise = (1 - duty) * period + (4 + index) * period
+        state = step(state, rise + switch, rise + duty * period, d)
+        values.append(weights[0] * state[1] + weights[1] * state[0] - weights[2] * d)
+        state = step(state, rise + duty * period, rise + period + switch, d)
+    return np.array(values)
+
+
+def test_model_decides_as_the_loop_equations(tmp_path):
+    signal_hz = 37e3
+    bits = lw.run_model(str(tmp_path), "equations", ROOT, DUTY=0.4, RATIO=0.1, AMPLITUDE=0.5,
+                        SINE_HZ=signal_hz, SETTLE=0, CLOCKS=1500)
+    values = reference_comparator(bits, 0.4, 0.1, 0.5, signal_hz)
+    clear = np.abs(values) > 1e-6
+    assert clear.sum() > 1450
+    assert np.all(np.sign(values[clear]) == bits[1:][clear])
+
+    # the same bits against a sample at 60 % duty, or with the x1 weight doubled, disagree
+    late = reference_comparator(bits, 0.6, 0.1, 0.5, signal_hz)
+    assert np.mean(np.sign(late) != bits[1:]) > 0.03
+    heavy = reference_comparator(bits, 0.4, 0.1, 0.5, signal_hz, weights=(0.5, 0.25, 0.3))
+    assert np.mean(np.sign(heavy) != bits[1:]) > 0.03
+
+
+@pytest.mark.parametrize("sets", [["4-0.3"], ["four:0.3"]])
+def test_garbled_weight_set_fails(tmp_path, sets):
+    assert lw.main(["--work", str(tmp_path), "--sets"] + sets) == 1
