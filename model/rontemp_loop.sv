@@ -157,9 +157,10 @@ module rontemp_loop #(
   real  t_last = 0.0;                         // s, states are exact up to here
 
   // INTEGRATORS
-  // Between two events every current is constant except the sine, so with k = gm_a/C
-  //   v1(t) = v1 + (Q_in(t) - d*I_ref*t)/C
-  //   v2(t) = v2 + (k*(v1*t + integral of (Q_in - d*I_ref*t)/C) - d*I_ref*t)/C
+  // Between two events the switch and the controls stand still, so
+  //   C*dv1/dt = i_in - d*I_ref
+  //   C*dv2/dt = UNITS_A*gm*v1 - d*I_ref
+  // are integrated in closed form over the span since the last event, the sine included.
   task automatic advance();
     real now, span, charge, charge_integral;
     now  = $realtime * 1e-9;
