@@ -11,7 +11,8 @@ module cal_case #(
   parameter real   RATIO       = 0.0,
   parameter int    RESET_AT    = 0,       // clock after release of a second reset pulse, 0 for none
   parameter int    SEED        = 1,
-  parameter real   DUTY        = 0.5      // high time of clk over its period
+  parameter real   DUTY        = 0.5,     // high time of clk over its period
+  parameter real   DECIDE_NS   = 15.0     // comparator's design target at ss_cold
 ) (
   input  logic clk,
   output int   failures,
@@ -54,7 +55,8 @@ module cal_case #(
     .C_STEP      (C_STEP),
     .OFFSET      (OFFSET),
     .INPUT_RATIO (RATIO),
-    .SEED        (SEED)
+    .SEED        (SEED),
+    .DECIDE_NS   (DECIDE_NS)
   ) loop (
     .clk      (clk),
     .rst_int  (rst_int),

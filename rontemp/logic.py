@@ -29,6 +29,13 @@ def figure(text, name, marker):
     return int(values[0])
 
 
+def check_errors(text, name):
+    """A run whose model reported an error (sample before the switch, late decision) cannot count."""
+    errors = [line for line in text.splitlines() if line.startswith(("ERROR", "FATAL"))]
+    if errors:
+        raise LogicError(f"{name} reported {len(errors)} errors, first: {errors[0]}")
+
+
 def run(command, directory):
     result = subprocess.run(command, cwd=directory, capture_output=True, text=True)
     if result.returncode != 0:
@@ -51,6 +58,7 @@ def main():
             for line in text.splitlines():
                 if line.startswith("FAIL") or line.startswith("unknown"):
                     print(line)
+            check_errors(text, name)
             counts = [(figure_name, figure(text, figure_name, marker)) for figure_name in figure_names]
             for figure_name, count in counts:
                 print(f"{figure_name} = {count}")

@@ -43,3 +43,11 @@ def test_other_figure_is_not_taken():
 def test_garbled_run_fails(text):
     with pytest.raises(logic.LogicError):
         logic.figure(text, "bench_failures", "logic bench finished")
+
+
+def test_model_error_fails_the_run():
+    text = ("ERROR: model/rontemp_loop.sv:265: rontemp_loop: decision due at 92.500 ns, after the rising edge\n"
+            + FINISHED)
+    with pytest.raises(logic.LogicError):
+        logic.check_errors(text, "cal_bench")
+    logic.check_errors(FINISHED, "cal_bench")
