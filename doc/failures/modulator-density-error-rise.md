@@ -27,7 +27,32 @@ With the same resistors widened in the replica too, CI on a clean clone of 4b4cc
 operating point for the stability bench at ss_cold ("Transient op failed"), where the bench had
 converged before only by ngspice's transient fallback, so a met row was lost.
 
-Fix: not made. The widened resistors are taken back until the stability bench's operating point
-is made robust (the open item stability-op); the nominal offset is not explained yet. The next runs are the modulator at tt with each change taken back in turn,
-starting with the converters (their mismatch shows directly in the seed that fails), and the
-density at unround ratios, which the held ratios' short limit cycles hide.
+Cause of the nominal offset: the feedback switch's drive. The gate of each side of the DAC
+pairs came from a different gate (a NAND for gate_p, a NOR for gate_n), and d and db came from
+different nodes of the retiming flip-flop, so the current changed sides at one instant after a
+rising d and at another after a falling one. The difference is a charge per transition pair,
+which at the held ratios (the same transition density at +0.25 and -0.25) reads as an offset and
+grows with the delay, so it moved with temperature. A density offset of 0.003 is about 1.2 C, and
+one that moves with temperature stays after the two-point trim.
+
+Fix: the comparator now takes its phases from the clock's edges, d and db leave it through two
+identical slave latches, and the switch's gates come from matched AOI gates, so both transitions
+have the same delay. The density at the held ratios, modulator bench at the tt process with the
+temperature set by `--at temp=...` (`signoff sim ... modulator --corner tt --samples 0`), offset
+= mean of the two errors, gain = half the difference over 0.25:
+
+| temperature | before (cells of ee3a6cd), +0.25 / -0.25 | offset, gain | after, +0.25 / -0.25 | offset, gain |
+|---|---|---|---|---|
+| -40 C | 0.2515 / -0.24732 | +0.00209, 0.9976 | 0.2494 / -0.24943 | -0.00002, 0.9977 |
+| 27 C | 0.25233 / -0.24625 (CI of ea311aa) | +0.00303, 0.9971 | 0.24938 / -0.24938 | 0.00000, 0.9975 |
+| 125 C | 0.25433 / -0.24407 | +0.00513, 0.9968 | 0.24927 / -0.24918 | +0.00005, 0.9969 |
+
+The after runs used the comparator and switch of the clock-edge scheme with a 5 ns step cap in a
+scratch copy of the modulator deck. The offset is gone to within 0.0001. The gain of about 0.997
+stays. It is linear in the ratio, so the two-point trim takes it out, and it moves by 0.08 %
+between -40 and 125 C, about 0.0002 in density at the ends of the range. Part of it is the leak of
+integrator 1, whose nodes hold more than 34 MOhm each in an operating-point sweep of the bench
+with the loop open, which accounts for under 0.12 % of the 0.3 %. The rest is not traced.
+
+The widened common-mode source resistors, which lower the mismatch offset, are still taken back
+until the stability bench's operating point is made robust (the open item stability-op).
