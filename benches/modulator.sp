@@ -15,20 +15,9 @@ rontemp modulator at a held input ratio, front end replaced by bench sources
 vsup vsup 0 {vdd}
 rsup vsup vdd 2
 
-* CLOCK
-* A sine squared up by three inverters of the bench, the last one the size of the level
-* shifter's clock driver. The sine sets no breakpoints, so the step control follows the
-* buffer's own edges. The sine falls through mid-supply at t = 0, so clk rises there.
-vclk_sine clk_sine 0 sin({vdd/2} {vdd/2} {1/tclk} 0 0 180)
-rclk_sine clk_sine clk_in 500
-vclk_supply clk_vdd 0 {vdd}
-XMclk1p clk_a clk_in clk_vdd clk_vdd sg13_hv_pmos w=1u l=0.4u
-XMclk1n clk_a clk_in 0 0 sg13_hv_nmos w=0.5u l=0.45u
-XMclk2p clk_b clk_a clk_vdd clk_vdd sg13_hv_pmos w=1u l=0.4u
-XMclk2n clk_b clk_a 0 0 sg13_hv_nmos w=0.5u l=0.45u
-XMclk3p clk clk_b clk_vdd clk_vdd sg13_hv_pmos w=2u l=0.4u
-XMclk3n clk clk_b 0 0 sg13_hv_nmos w=1u l=0.45u
-cclk clk 0 20f
+* CLOCK, 50% DUTY, 1 NS EDGES BEHIND THE DRIVER
+vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
+rclk clks clk 500
 
 * CONTROLS: CONVERTING, TRIM AT THE TYPICAL CODE 14 (01110)
 vrst rsts 0 pwl(0 {vdd} {trelease} {vdd} {trelease+1n} 0)
@@ -86,7 +75,9 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(d) v(ratio) v(i1p) v(i1n) v(xm.i2p) v(xm.i2n) v(vdd)
 * trelease + nclk*tclk
-tran 1n 28.5u
+* The step is capped at 5 ns: against a 2.5 ns cap at tt the density moved by 0.0025 %FS and
+* the rms swings of V1 and V2 by 0.7 and 1.3 % (doc/cpu_budget.rst).
+tran 1n 28.5u 0 5n
 rusage trantime tranpoints
 let v1 = v(i1p) - v(i1n)
 let v2 = v(xm.i2p) - v(xm.i2n)
