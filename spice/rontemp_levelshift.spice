@@ -3,11 +3,19 @@
 
 * CLOCK
 * The input drives pull_a's gate and pull_b's source, so nothing conducts once
-* the latch has flipped. clk_b and clk also clock the retiming flip-flops.
+* the latch has flipped. Each latch node falls through its pull-down and rises
+* through a strong pull-up that the shifted clock enables only for the edge
+* that needs it, so neither edge waits for the weak hold devices, which only
+* keep the state while the clock is stopped. clk_b and clk also clock the
+* retiming flip-flops.
 XMclkpull_a clk_la clk_d vss vss sg13_hv_nmos w=4u l=0.45u  $ wide, 1.08 V of gate drive at ss_cold
 XMclkpull_b clk_lb vdd_dig clk_d vss sg13_hv_nmos w=4u l=0.45u  $ the input is its source, no inverter at vdd_dig
 XMclkhold_a clk_la clk_lb vdd vdd sg13_hv_pmos w=0.5u l=3u  $ weak, so the pull-downs win
 XMclkhold_b clk_lb clk_la vdd vdd sg13_hv_pmos w=0.5u l=3u  $ weak, so the pull-downs win
+XMclkup_a clk_la clk_lb clk_ua vdd sg13_hv_pmos w=2u l=0.4u  $ raises clk_la on the falling edge
+XMclkgate_a clk_ua clk_b vdd vdd sg13_hv_pmos w=2u l=0.4u  $ off while clk is low, so pull_a never fights it
+XMclkup_b clk_lb clk_la clk_ub vdd sg13_hv_pmos w=2u l=0.4u  $ raises clk_lb on the rising edge
+XMclkgate_b clk_ub clk vdd vdd sg13_hv_pmos w=2u l=0.4u  $ off while clk is high, so pull_b never fights it
 XMclkoutp clk_up clk_la vdd vdd sg13_hv_pmos w=1u l=0.4u  $ minimum, drives one inverter
 XMclkoutn clk_up clk_la vss vss sg13_hv_nmos w=0.5u l=0.45u  $ minimum
 XMclkbufp clk_b clk_up vdd vdd sg13_hv_pmos w=1u l=0.4u  $ output stage and 12 gates of the flip-flops
