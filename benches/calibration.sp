@@ -1,5 +1,22 @@
 rontemp whole from a supply ramp through calibration, then the integrator gain check
 
+* The earliest sample of the comparator
+.param duty=0.4
+
+* The whole circuit finds no operating point with the supplies up
+* (doc/failures/harness-calibration-operating-point.md), so this deck also
+* starts from a supply ramp, and rst_n is held until vdd has been up for the
+* start-up time.
+.param tramp=2u tstartup=10u
+.param trelease={tramp+tstartup}
+
+* SUPPLIES
+* Ramps from zero, behind the package and supply-line resistance.
+vsup vsup 0 pwl(0 0 {tramp} {vdd})
+rsup vsup vdd 2
+vsupd vsupd 0 pwl(0 0 {tramp} {vdd_dig})
+rsupd vsupd vdd_dig 2
+
 .include benches/rontemp_harness.spice
 
 .control
@@ -20,10 +37,11 @@ save v(clk_pin) v(rst_pin) v(cal_done) v(xtop.clk) v(xtop.d) v(xtop.xmod.xcmp.q)
 let t_release = trelease
 let t_calibrated = trelease + 64 * tclk
 let t_converting = trelease + 72 * tclk
+let t_end = trelease + 107 * tclk
 stop when time = $&t_release
 stop when time = $&t_calibrated
 stop when time = $&t_converting
-tran 1n 18.7u 0 5n
+tran 1n $&t_end 0 5n
 echo "phase_mark release $&t_release"
 rusage accept rejected trantime
 resume
@@ -33,7 +51,7 @@ resume
 echo "phase_mark converting $&t_converting"
 rusage accept rejected trantime
 resume
-echo "phase_mark end 18.7e-6"
+echo "phase_mark end $&t_end"
 rusage accept rejected trantime
 
 let clkpin = v(clk_pin)

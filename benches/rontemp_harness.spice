@@ -1,4 +1,5 @@
-* Whole-circuit harness: supplies from zero, pins, calibration logic by d_cosim, rontemp
+* Whole-circuit harness: pins, calibration logic by d_cosim, rontemp. The deck sets the
+* supplies, the duty and the time of reset release.
 
 .include spice/rontemp.spice
 
@@ -6,27 +7,19 @@
 * the deck on a NaN one clock after the clock started.
 .options klu
 
-.param tclk=62.5n tramp=2u tstartup=10u
-.param trelease={tramp+tstartup}
+.param tclk=62.5n
 .csparam tclk={tclk}
 .csparam trelease={trelease}
 
-* SUPPLIES
-* Ramps from zero, behind the package and supply-line resistance.
-vsup vsup 0 pwl(0 0 {tramp} {vdd})
-rsup vsup vdd 2
-vsupd vsupd 0 pwl(0 0 {tramp} {vdd_dig})
-rsupd vsupd vdd_dig 2
-
 * CLOCK
 * One digital clock steps the logic and drives the clk pin through a 500 Ohm
-* driver with 1 ns edges. Its rising edges fall half a period after each whole
-* clock, so rst_n is released in a low phase. The clock is gated on 4 clocks
-* before the release, which load the retiming flip-flops with the logic's reset
-* state: the front end's start-up does not use the clock, and clocking the idle
-* modulator through the start-up costs about 6 s of CPU a clock.
+* driver with 1 ns edges. Its falling edges are at whole clocks and its rising
+* edges duty*tclk before them. The clock is gated on 4 clocks before the
+* release, which load the retiming flip-flops with the logic's reset state:
+* the front end's start-up does not use the clock, and clocking the idle
+* modulator costs as much as a converting clock.
 aclock_osc 0 lclk_free clock_osc
-.model clock_osc d_osc cntl_array=[0 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5 init_phase=0
+.model clock_osc d_osc cntl_array=[0 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle={duty} init_phase=0
 + rise_delay=1p fall_delay=1p
 vclk_en clk_ens 0 pwl(0 0 {trelease-3.75*tclk} 0 {trelease-3.75*tclk+1n} {vdd_dig})
 aclock_en [clk_ens] [lclk_en] bridge_in
@@ -36,7 +29,6 @@ aclock_pin [lclk] [clks] bridge_out
 rclk clks clk_pin 500
 
 * RESET PIN
-* rst_n is held until vdd has been up for the start-up time
 vrst rsts 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd_dig})
 rrst rsts rst_pin 500
 

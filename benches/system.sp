@@ -1,5 +1,19 @@
 rontemp whole from a supply ramp: start-up, calibration by the logic, 400 clocks of conversion
 
+* The shortest low phase, the flip-flop's setup at its worst
+.param duty=0.6
+
+* rst_n is held until vdd has been up for the start-up time
+.param tramp=2u tstartup=10u
+.param trelease={tramp+tstartup}
+
+* SUPPLIES
+* Ramps from zero, behind the package and supply-line resistance.
+vsup vsup 0 pwl(0 0 {tramp} {vdd})
+rsup vsup vdd 2
+vsupd vsupd 0 pwl(0 0 {tramp} {vdd_dig})
+rsupd vsupd vdd_dig 2
+
 .include benches/rontemp_harness.spice
 
 .control

@@ -168,18 +168,17 @@ def trim_code(waves, at):
     return code
 
 
-def setup_margin(time, clock, latch, latch_bar, supply, edges):
-    """Least time from the RS latch's last move in a clock to the next edge at the retiming flip-flop."""
+def edge_margin(time, signals, supply, edges):
+    """Least time from the last crossing of any of the signals in a clock to the clock's next edge."""
     threshold = 0.5 * float(np.median(supply))
-    moves = np.sort(np.concatenate([crossing_times(time, latch, threshold),
-                                    crossing_times(time, latch_bar, threshold)]))
+    moves = np.sort(np.concatenate([crossing_times(time, signal, threshold) for signal in signals]))
     margins = []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = moves[(moves > start) & (moves < stop)]
         if inside.size:
             margins.append(stop - inside[-1])
     if not margins:
-        raise MeasurementError("the RS latch never moved in the window")
+        raise MeasurementError("the signals never move in the window")
     return min(margins)
 
 
@@ -197,6 +196,7 @@ def system(directory):
     supply = wave.column(waves, "supply")
     clock = wave.column(waves, "clk")
     release, done = calibration_timing(waves)
+    first, second, _ = search_codes(waves, release)
 
     # conversion window after the integrators have left reset and settled
     threshold = 0.5 * float(np.median(supply))
@@ -224,8 +224,17 @@ def system(directory):
     print_figure("ictat_ua", current_ctat * 1e6)
     print_figure("trim_code", trim_code(waves, stop))
     print_figure("cal_cycles", (done - release) / CLOCK_PERIOD)
-    print_figure("setup_margin_ns", setup_margin(time, clock, wave.column(waves, "q"), wave.column(waves, "qb"),
-                                                 supply, edges) * 1e9)
+    print_figure("search_code_first", first)
+    print_figure("search_code_second", second)
+
+    # the low phase less the decision, then less the retiming flip-flop's setup
+    latch = [wave.column(waves, "q"), wave.column(waves, "qb")]
+    print_figure("decision_margin_ns", edge_margin(time, latch, supply, edges) * 1e9)
+    if "master" in waves or "masterb" in waves:
+        masters = [wave.column(waves, "master"), wave.column(waves, "masterb")]
+        print_figure("setup_margin_ns", edge_margin(time, masters, supply, edges) * 1e9)
+    else:
+        print("setup_margin_ns not measured: the record holds no master nodes of the retiming flip-flops")
     swings(time, waves, start, stop)
     print_phase_cost(directory, "converting")
 

@@ -63,9 +63,9 @@ def loop_record(ratio, gain, clocks, release_clock, done_clock, code, latch_dela
     return np.array(rows)
 
 
-def write(path, name, rows):
+def write(path, name, rows, columns=COLUMNS):
     with open(path / f"{name}.txt", "w") as handle:
-        handle.write(" time " + " ".join(COLUMNS) + "\n")
+        handle.write(" time " + " ".join(columns) + "\n")
         for row in rows:
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     (path / "run.log").write_text(RUN_LOG)
@@ -94,25 +94,63 @@ def test_window_mean_of_a_ramp():
 
 
 def test_system_known_answers(tmp_path, capsys):
-    rows = loop_record(ratio=0.2, gain=0.5, clocks=520, release_clock=10, done_clock=76, code=19,
-                       latch_delay=20e-9)
-    write(tmp_path, "system", rows)
+    first, second, trials, expected = SEARCHES[0]
+    write(tmp_path, "system", search_record(first + second, trials, expected[2], ratio=0.2, clocks=520))
     post.system(tmp_path)
-    found = figures(capsys.readouterr().out)
+    output = capsys.readouterr().out
+    found = figures(output)
     assert found["frontend_ratio"] == pytest.approx(0.2, abs=1e-6)
     assert found["conversion_error_pct"] < 1.0
     assert found["density"] == pytest.approx(0.2, abs=0.01)
     assert found["supply_ua"] == pytest.approx(150.0, rel=1e-6)
-    assert found["trim_code"] == 19
-    assert found["cal_cycles"] == pytest.approx(67.0, abs=0.1)
-    assert found["setup_margin_ns"] == pytest.approx(62.5 - 20.0, abs=PERIOD / POINTS * 1e9 + 0.1)
+    assert found["trim_code"] == 20
+    assert found["search_code_first"] == 22
+    assert found["search_code_second"] == 18
+    assert found["cal_cycles"] == pytest.approx(64.5, abs=0.1)
+    # the RS latch moves 20 ns after each rising edge: 62.5 - 20 ns before the next
+    assert found["decision_margin_ns"] == pytest.approx(62.5 - 20.0, abs=PERIOD / POINTS * 1e9 + 0.1)
+    assert "setup_margin_ns" not in found
+    assert "setup_margin_ns not measured" in output
     # from the stops in RUN_LOG: (20600 + 4500 - 17000 - 4100) points over 40 converting clocks
     assert found["timepoints_per_clock"] == pytest.approx(100.0)
 
 
+def with_masters(rows, delay, lag):
+    """Master nodes that follow q and qb a fixed time later, in clocks past the lag."""
+    time = rows[:, 0]
+    column = {name: COLUMNS.index(name) + 1 for name in COLUMNS}
+    late = np.clip(time - delay, 0.0, None)
+    master = np.interp(late, time, rows[:, column["q"]])
+    master_bar = np.interp(late, time, rows[:, column["qb"]])
+    master[time < lag] = VDD
+    master_bar[time < lag] = 0.0
+    return np.column_stack([rows, master, master_bar])
+
+
+def test_system_setup_margin_from_the_masters(tmp_path, capsys):
+    first, second, trials, expected = SEARCHES[0]
+    rows = with_masters(search_record(first + second, trials, expected[2], ratio=0.2, clocks=520),
+                        delay=3e-9, lag=0.0)
+    write(tmp_path, "system", rows, columns=COLUMNS + ["master", "masterb"])
+    post.system(tmp_path)
+    found = figures(capsys.readouterr().out)
+    # latch 20 ns after the edge, master 3 ns after the latch: 62.5 - 23 ns
+    assert found["setup_margin_ns"] == pytest.approx(62.5 - 23.0, abs=PERIOD / POINTS * 1e9 + 0.1)
+    assert found["decision_margin_ns"] == pytest.approx(62.5 - 20.0, abs=PERIOD / POINTS * 1e9 + 0.1)
+
+
+def test_system_masters_that_never_move_fail(tmp_path):
+    first, second, trials, expected = SEARCHES[0]
+    rows = with_masters(search_record(first + second, trials, expected[2], ratio=0.2, clocks=520),
+                        delay=3e-9, lag=1.0)
+    write(tmp_path, "system", rows, columns=COLUMNS + ["master", "masterb"])
+    with pytest.raises(post.MeasurementError, match="never move"):
+        post.system(tmp_path)
+
+
 def test_system_sign_of_the_ratio_matters(tmp_path, capsys):
-    rows = loop_record(ratio=0.2, gain=0.5, clocks=520, release_clock=10, done_clock=76, code=19,
-                       latch_delay=20e-9)
+    first, second, trials, expected = SEARCHES[0]
+    rows = search_record(first + second, trials, expected[2], ratio=0.2, clocks=520)
     ptat, ctat = COLUMNS.index("ir1") + 1, COLUMNS.index("ir2") + 1
     rows[:, [ptat, ctat]] = rows[:, [ctat, ptat]]
     write(tmp_path, "system", rows)
@@ -122,14 +160,25 @@ def test_system_sign_of_the_ratio_matters(tmp_path, capsys):
     assert found["conversion_error_pct"] > 30
 
 
-def test_setup_margin_takes_the_latest_move():
+def test_edge_margin_takes_the_latest_move():
     time = np.linspace(0, 2 * PERIOD, 2001)
     edges = np.array([0.0, PERIOD, 2 * PERIOD])
     latch = np.where((time > 10e-9) & (time < PERIOD + 30e-9), VDD, 0.0)
     late = np.where((time > 5e-9) & (time < PERIOD + 50e-9), VDD, 0.0)
     supply = np.full_like(time, VDD)
-    assert post.setup_margin(time, time * 0, latch, late, supply, edges) == pytest.approx(12.5e-9, abs=1e-10)
-    assert post.setup_margin(time, time * 0, late, latch, supply, edges) == pytest.approx(12.5e-9, abs=1e-10)
+    assert post.edge_margin(time, [latch, late], supply, edges) == pytest.approx(12.5e-9, abs=1e-10)
+    assert post.edge_margin(time, [late, latch], supply, edges) == pytest.approx(12.5e-9, abs=1e-10)
+
+
+def test_edge_margin_takes_the_worst_clock():
+    time = np.linspace(0, 2 * PERIOD, 2001)
+    edges = np.array([0.0, PERIOD, 2 * PERIOD])
+    supply = np.full_like(time, VDD)
+    # moves 20 ns into the first clock and 40 ns into the second, then the other way round
+    early_late = np.where((time > 20e-9) & (time < PERIOD + 40e-9), VDD, 0.0)
+    late_early = np.where((time > 40e-9) & (time < PERIOD + 20e-9), VDD, 0.0)
+    assert post.edge_margin(time, [early_late], supply, edges) == pytest.approx(22.5e-9, abs=1e-10)
+    assert post.edge_margin(time, [late_early], supply, edges) == pytest.approx(22.5e-9, abs=1e-10)
 
 
 # searches that end on 16 (1 0 0 0 0, then 0 1 1 1 1), on 14, the nominal code (0 1 1 1 0, then
@@ -225,14 +274,14 @@ SEARCHES = [
 RELEASE_CLOCK = 10
 
 
-def search_record(decisions, trials, mean, gain=0.5, clocks=120, shift_clocks=0):
+def search_record(decisions, trials, mean, gain=0.5, clocks=120, shift_clocks=0, ratio=0.1):
     """loop_record with a calibration in front of the gain check.
 
     rst_n rises in the low phase before edge RELEASE_CLOCK, so the logic reads trial j
     on edge RELEASE_CLOCK + 10 + 6 j. The decision stands on the retimed bit for exactly
     the clock before its read, and its complement at every other time.
     """
-    rows = loop_record(ratio=0.1, gain=gain, clocks=clocks, release_clock=RELEASE_CLOCK,
+    rows = loop_record(ratio=ratio, gain=gain, clocks=clocks, release_clock=RELEASE_CLOCK,
                        done_clock=RELEASE_CLOCK + 63, code=mean, latch_delay=20e-9)
     time = rows[:, 0]
     column = {name: COLUMNS.index(name) + 1 for name in COLUMNS}
