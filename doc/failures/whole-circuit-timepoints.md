@@ -32,7 +32,26 @@ split the rest.
 The larger devices of the whole circuit (front end, replica, level shifter) also raise the
 cost of each timepoint from about 9 to 12.6 ms.
 
-Fix: none yet. The level shifter's clock can be taken from the two latch nodes that are
-pulled down (one on each edge) through a set-reset latch at vdd, so that neither edge waits
-for a hold device; this would remove the second burst, some 40 of the 490 points. The
-comparator's edges, about 380 points a clock in the modulator alone, stay the main cost.
+Fix, first attempt: the level shifter's latch nodes got gated strong pull-ups, so the falling
+edge no longer waits for the hold devices (doc/failures/levelshift-falling-edge.md). The
+shifter alone then takes 171 to 181 timepoints a clock instead of 192 to 206, and its duty
+distortion fell from about 3 points to 0.4 to 0.5. In the whole circuit the saving is small.
+
+- The calibration deck at tt on the decks and cells of 40d2171 (40 % duty, the comparator of
+  9286fad), `signoff sim benches/whole_circuit.toml calibration --corner tt --samples 0`, ran to
+  its end in 634 s of CPU: 24.2 timepoints and 0.23 s a clock through the start-up, 486.7
+  (142.3 rejected) and 5.33 s a clock while calibrating, 489.3 (146.5 rejected) and 5.57 s a
+  clock while converting. cal_cycles 64.6, search codes 15 and 12, trim 14, gain_error_pct
+  1.33.
+- Scratch copies of that deck at tt with the operating point found from static control pins
+  (logic in reset, integrators and replica in reset, 40 clocks counted after 12) took 462.6
+  timepoints a clock with the new shifter and 469.8 with the old one. Counted by position in
+  the clock, the 5 ns after the falling edge held 68.1 accepted points against 70.9: the new
+  shifter's edge is one burst, but the comparator evaluates over the same nanoseconds at 40 %
+  duty and the pin's pulse corners restart the step there, so the count barely moves.
+
+The points left in the harness's share are those of the pin's edges: every corner of the
+pulse is a breakpoint after which the step restarts at a tenth of the last one. A smooth clock
+with no breakpoints took the shifter alone down to 14 to 27 timepoints a clock, but stopped
+with "timestep too small" at clk_pin in 6 of 9 runs, so it is not used. The comparator's own
+edges, about 380 points a clock in the modulator alone, stay the main cost.
