@@ -18,7 +18,7 @@ The other benches of this kind, the same command at each corner:
 Cause, as far as found: no node floats. Scratch copies of the ss_cold deck split in two
 converge alone, each by dynamic gmin stepping: the four front-end copies with their loads
 (PTAT and CTAT loops), and the three CMFB loops with their bench sources (integrator outputs at
-1.637 V, replica rp at 1.638 V). Together they fail, also with `.options noopiter`. The
+1.637 V, replica rp at 1.638 V). Together they fail, also with `.options noopiter` and with `.options gminsteps=100` (spice3 gmin stepping). The
 difficulty is the homotopy of the whole deck, with the front end's npn13G2 returning NaN
 ("temperature limiting function") on the first iterations from zero.
 
