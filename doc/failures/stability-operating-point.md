@@ -16,11 +16,12 @@ The other benches of this kind, the same command at each corner:
 | replica | gmin stepping | transient fallback, figures printed | gmin stepping |
 
 Cause, as far as found: no node floats. Scratch copies of the ss_cold deck split in two
-converge alone, each by dynamic gmin stepping: the four front-end copies with their loads
-(PTAT and CTAT loops), and the three CMFB loops with their bench sources (integrator outputs at
-1.637 V, replica rp at 1.638 V). Together they fail, also with `.options noopiter` and with `.options gminsteps=100` (spice3 gmin stepping). The
-difficulty is the homotopy of the whole deck, with the front end's npn13G2 returning NaN
-("temperature limiting function") on the first iterations from zero.
+converge alone, each by dynamic gmin stepping: the four front-end copies with their loads (PTAT
+and CTAT loops), and the three CMFB loops with their bench sources (integrator outputs at 1.637
+V, replica rp at 1.638 V). Together they fail, also with `.options noopiter` and with `.options
+gminsteps=100` (spice3 gmin stepping). The difficulty is the homotopy of the whole deck, with
+the front end's npn13G2 returning NaN ("temperature limiting function") on the first iterations
+from zero.
 
 Fix: not made yet. The two halves need separate operating points, for example two circuits
 run one after the other in the deck's control block, or node sets for the front-end copies.
