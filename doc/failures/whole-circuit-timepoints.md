@@ -49,6 +49,15 @@ distortion fell from about 3 points to 0.4 to 0.5. In the whole circuit the savi
   the clock, the 5 ns after the falling edge held 68.1 accepted points against 70.9: the new
   shifter's edge is one burst, but the comparator evaluates over the same nanoseconds at 40 %
   duty and the pin's pulse corners restart the step there, so the count barely moves.
+- The system deck at tt on the same commit (60 % duty), `signoff sim benches/whole_circuit.toml
+  system --corner tt --samples 0`, stopped on the transient's NaN at 40.60 us ("timestep too
+  small", xtop.xfe.xq9), 368 clocks into its 400-clock window, after 5290 s of CPU. It took
+  24.2 timepoints a clock through the start-up, 488.9 while calibrating (5.78 s a clock) and
+  488.6 while converting (12.5 s a clock, on a host shared with other runs). Read by the
+  system post's functions over the 368 clocks that it converted, outside the bench: density
+  -0.0272 against the front end's -0.0292 (0.20 %FS), 214.6 uA from vdd, cal_cycles 64.4,
+  search codes 15 and 12, trim 14, decision margin 42.4 ns, duty 60.38 % at the comparator's
+  clk for 60.00 % at the pin. None of these is a bench figure, since the window is short.
 
 The points left in the harness's share are those of the pin's edges: every corner of the
 pulse is a breakpoint after which the step restarts at a tenth of the last one. A smooth clock
