@@ -32,7 +32,35 @@ split the rest.
 The larger devices of the whole circuit (front end, replica, level shifter) also raise the
 cost of each timepoint from about 9 to 12.6 ms.
 
-Fix: none yet. The level shifter's clock can be taken from the two latch nodes that are
-pulled down (one on each edge) through a set-reset latch at vdd, so that neither edge waits
-for a hold device; this would remove the second burst, some 40 of the 490 points. The
-comparator's edges, about 380 points a clock in the modulator alone, stay the main cost.
+Fix, first attempt: the level shifter's latch nodes got gated strong pull-ups, so the falling
+edge no longer waits for the hold devices (doc/failures/levelshift-falling-edge.md). The
+shifter alone then takes 171 to 181 timepoints a clock instead of 192 to 206, and its duty
+distortion fell from about 3 points to 0.4 to 0.5. In the whole circuit the saving is small.
+
+- The calibration deck at tt on the decks and cells of 40d2171 (40 % duty, the comparator of
+  9286fad), `signoff sim benches/whole_circuit.toml calibration --corner tt --samples 0`, ran to
+  its end in 634 s of CPU: 24.2 timepoints and 0.23 s a clock through the start-up, 486.7
+  (142.3 rejected) and 5.33 s a clock while calibrating, 489.3 (146.5 rejected) and 5.57 s a
+  clock while converting. cal_cycles 64.6, search codes 15 and 12, trim 14, gain_error_pct
+  1.33.
+- Scratch copies of that deck at tt with the operating point found from static control pins
+  (logic in reset, integrators and replica in reset, 40 clocks counted after 12) took 462.6
+  timepoints a clock with the new shifter and 469.8 with the old one. Counted by position in
+  the clock, the 5 ns after the falling edge held 68.1 accepted points against 70.9: the new
+  shifter's edge is one burst, but the comparator evaluates over the same nanoseconds at 40 %
+  duty and the pin's pulse corners restart the step there, so the count barely moves.
+- The system deck at tt on the same commit (60 % duty), `signoff sim benches/whole_circuit.toml
+  system --corner tt --samples 0`, stopped on the transient's NaN at 40.60 us ("timestep too
+  small", xtop.xfe.xq9), 368 clocks into its 400-clock window, after 5290 s of CPU. It took
+  24.2 timepoints a clock through the start-up, 488.9 while calibrating (5.78 s a clock) and
+  488.6 while converting (12.5 s a clock, on a host shared with other runs). Read by the
+  system post's functions over the 368 clocks that it converted, outside the bench: density
+  -0.0272 against the front end's -0.0292 (0.20 %FS), 214.6 uA from vdd, cal_cycles 64.4,
+  search codes 15 and 12, trim 14, decision margin 42.4 ns, duty 60.38 % at the comparator's
+  clk for 60.00 % at the pin. None of these is a bench figure, since the window is short.
+
+The points left in the harness's share are those of the pin's edges: every corner of the
+pulse is a breakpoint after which the step restarts at a tenth of the last one. A smooth clock
+with no breakpoints took the shifter alone down to 14 to 27 timepoints a clock, but stopped
+with "timestep too small" at clk_pin in 6 of 9 runs, so it is not used. The comparator's own
+edges, about 380 points a clock in the modulator alone, stay the main cost.
