@@ -287,13 +287,13 @@ end
 * of the copy as the last decision left it: three forced ones, then offset
 * -0.2 and +0.2 uA in turn, at 40 % and at 60 % duty with the replica connected.
 * decide_ns runs from clk falling through half supply at the comparator to q
-* crossing half supply. The flip-flop's setup time is taken as the delay from
-* that crossing of q to the later of the two masters' inverting nodes (ret_m2,
-* retb_m2) crossing half supply; the clock buffers that close the masters after
-* clk crosses are not counted, which errs on the safe side. setup_margin_ns is
-* the next rising crossing of clk less that master crossing, the low phase less
-* decision and setup, at 60 % duty. A wrong decision is counted and gives
-* decide_ns = 999.
+* crossing half supply. The RS latch is the master of the retiming flip-flop,
+* and its slaves open on the rising edge, so the flip-flop's setup time is taken
+* as the delay from that crossing of q to qb crossing half supply too, when both
+* slave inputs have settled; the clock buffers that open the slaves after clk
+* crosses are not counted, which errs on the safe side. setup_margin_ns is the
+* next rising crossing of clk less that qb crossing, the low phase less decision
+* and setup, at 60 % duty. A wrong decision is counted and gives decide_ns = 999.
 alterparam stair_on = 0
 alterparam test_on = 1
 alterparam toff = $offset
@@ -335,25 +335,22 @@ foreach dutyval 0.4 0.6
       end
     end
     let tq = te + 1
-    let tm = te + 1
-    let tmb = te + 1
+    let tqb = te + 1
     if right = 1
       if odd = 1
         meas tran tq when v(xcmp.q)=$vh fall=1 td=$&te
-        meas tran tm when v(xcmp.ret_m2)=$vh rise=1 td=$&te
-        meas tran tmb when v(xcmp.retb_m2)=$vh fall=1 td=$&te
+        meas tran tqb when v(xcmp.qb)=$vh rise=1 td=$&te
       else
         meas tran tq when v(xcmp.q)=$vh rise=1 td=$&te
-        meas tran tm when v(xcmp.ret_m2)=$vh fall=1 td=$&te
-        meas tran tmb when v(xcmp.retb_m2)=$vh rise=1 td=$&te
+        meas tran tqb when v(xcmp.qb)=$vh fall=1 td=$&te
       end
     else
       let wrong = wrong + 1
     end
     let delay = tq - te
-    let tmaster = tm
-    if tmb > tmaster
-      let tmaster = tmb
+    let tmaster = tq
+    if tqb > tmaster
+      let tmaster = tqb
     end
     let setup = tmaster - tq
     if setup > worst_setup

@@ -70,45 +70,31 @@ XMrs_qbpb qb q qb_top vdd sg13_hv_pmos w=2u l=0.4u
 XMrs_qbna qb det_p vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMrs_qbnb qb q vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* RETIMING FLIP-FLOPS
-* Two identical static master-slave flip-flops take q and qb on the rising
-* edge, so d and db leave the clock through equal paths and loads.
-* from q to d
-XMret_mtn q clk_b ret_m1 vss sg13_hv_nmos w=0.5u l=0.45u  $ master open while clk is low
-XMret_mtp q clk_i ret_m1 vdd sg13_hv_pmos w=0.5u l=0.4u
-XMret_m1p ret_m2 ret_m1 vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMret_m1n ret_m2 ret_m1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_m2p ret_m3 ret_m2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ keeper
-XMret_m2n ret_m3 ret_m2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_mkn ret_m3 clk_i ret_m1 vss sg13_hv_nmos w=0.5u l=0.45u  $ closes the master loop while clk is high
-XMret_mkp ret_m3 clk_b ret_m1 vdd sg13_hv_pmos w=0.5u l=0.4u
-XMret_stn ret_m2 clk_i ret_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ slave open while clk is high
-XMret_stp ret_m2 clk_b ret_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+* RETIMING
+* The RS latch is the master of the retiming flip-flop: it follows the first
+* stage while clk is low and holds while clk is high, when both detectors are
+* held low. Two identical slave latches, open while clk is high, take qb and q
+* on the rising edge, so d and db leave the clock through equal paths and loads.
+* from qb to d
+XMret_tn qb clk_i ret_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ open while clk is high
+XMret_tp qb clk_b ret_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
 XMret_s1p ret_s2 ret_s1 vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMret_s1n ret_s2 ret_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMret_s2p ret_s3 ret_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ keeper
 XMret_s2n ret_s3 ret_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_skn ret_s3 clk_b ret_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ closes the slave loop while clk is low
-XMret_skp ret_s3 clk_i ret_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+XMret_kn ret_s3 clk_b ret_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ closes the loop while clk is low
+XMret_kp ret_s3 clk_i ret_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
 XMret_outp d ret_s1 vdd vdd sg13_hv_pmos w=4u l=0.4u  $ switch logic, down shifter and 200 um of wire
 XMret_outn d ret_s1 vss vss sg13_hv_nmos w=2u l=0.45u
-* from qb to db, the same
-XMretb_mtn qb clk_b retb_m1 vss sg13_hv_nmos w=0.5u l=0.45u  $ master open while clk is low
-XMretb_mtp qb clk_i retb_m1 vdd sg13_hv_pmos w=0.5u l=0.4u
-XMretb_m1p retb_m2 retb_m1 vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMretb_m1n retb_m2 retb_m1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_m2p retb_m3 retb_m2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ keeper
-XMretb_m2n retb_m3 retb_m2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_mkn retb_m3 clk_i retb_m1 vss sg13_hv_nmos w=0.5u l=0.45u  $ closes the master loop while clk is high
-XMretb_mkp retb_m3 clk_b retb_m1 vdd sg13_hv_pmos w=0.5u l=0.4u
-XMretb_stn retb_m2 clk_i retb_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ slave open while clk is high
-XMretb_stp retb_m2 clk_b retb_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+* from q to db, the same
+XMretb_tn q clk_i retb_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ open while clk is high
+XMretb_tp q clk_b retb_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
 XMretb_s1p retb_s2 retb_s1 vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMretb_s1n retb_s2 retb_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMretb_s2p retb_s3 retb_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ keeper
 XMretb_s2n retb_s3 retb_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_skn retb_s3 clk_b retb_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ closes the slave loop while clk is low
-XMretb_skp retb_s3 clk_i retb_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+XMretb_kn retb_s3 clk_b retb_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ closes the loop while clk is low
+XMretb_kp retb_s3 clk_i retb_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
 XMretb_outp db retb_s1 vdd vdd sg13_hv_pmos w=4u l=0.4u  $ switch logic, down shifter and 200 um of wire
 XMretb_outn db retb_s1 vss vss sg13_hv_nmos w=2u l=0.45u
 
