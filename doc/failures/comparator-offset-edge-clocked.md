@@ -5,8 +5,10 @@ about 0.14 uA at I_ref/2 (one code is 0.07 uA). The edge-clocked comparator of 5
 converter units a side and the replica connected, gave -0.255 and +0.885 uA (offset_ua) on the
 first two mismatch samples at ss_cold, and -0.435 and +1.215 uA with the replica's switches open
 (offset_converting_ua), with every decision right (`signoff sim signoff/rontemp.toml decision
---corner ss_cold -j 1`, stopped after two samples; the full runs are in the records of the
-decision bench).
+--corner ss_cold -j 1`). Over the eight samples of each corner offset_ua ran from -0.255 to
++1.335 uA at ss_cold (four samples lost analyses, see the note on the decision bench's operating
+point at ss_cold) and from -0.195 to +0.825 uA at ff_hot; without mismatch it is +0.015 uA at tt
+and ss_cold.
 
 ## Estimate
 
@@ -33,11 +35,12 @@ ss_cold ... --out`), and the bench's stand-ins were changed with it: the quad ce
 | attempt | change to the comparator | result |
 |---|---|---|
 | 1 | common-mode sources 16/2 um PMOS over 17 kOhm of rppd (2/128 um), first stage 0.5/8 um | samples 1 and 2 at ss_cold: sample 2 gave +0.165 uA (+0.615 converting) with 6 wrong decisions; stopped there |
-| 2 | as 1, with the input mirrors at 4/2 um (two fingers) | no operating point problem, but at ss_cold without mismatch +0.465 uA with the replica and all 12 decisions wrong; the first stage and mirrors were too slow to decide within the low phase |
+| 2 | as 1, with the input mirrors at 4/2 um (two fingers) | at ss_cold without mismatch +0.465 uA with the replica and all 12 decisions wrong; not separated further |
 | 3 | the degenerated common-mode sources alone | ss_cold without mismatch +0.015 uA and 7.34 ns; samples: -0.165 uA (+0.135) right; search out of range with 6 wrong; +0.135 uA (+0.735) with 6 wrong. At tt: -0.255, +0.615 (12 wrong), +0.045, -0.135 uA |
 
 The stand-in change alone, on the comparator of 5466688, gave +0.735 uA (+0.615 converting) and
-12 wrong decisions on sample 1 at ss_cold. Removing a draw reorders the seeded draws of every
+12 wrong decisions on sample 1 at ss_cold. The wrong decisions of these runs were not checked
+against failed operating points, which the later full runs showed at ss_cold. Removing a draw reorders the seeded draws of every
 later device, so that sample is not the same circuit as before, and the comparison says only
 that samples with offsets near 0.7 uA and wrong decisions are common.
 
