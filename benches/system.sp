@@ -57,6 +57,9 @@ let clk = v(xtop.clk)
 let d = v(xtop.d)
 let q = v(xtop.xmod.xcmp.q)
 let qb = v(xtop.xmod.xcmp.qb)
+* The RS latch is the master of the retiming flip-flop, so its outputs are the slaves' inputs
+let master = v(xtop.xmod.xcmp.q)
+let masterb = v(xtop.xmod.xcmp.qb)
 let trim4 = v(trim4_d)
 let trim3 = v(trim3_d)
 let trim2 = v(trim2_d)
@@ -70,6 +73,6 @@ let ir2 = @n.xtop.xfe.xr2.nr1[ibody]
 let v1 = v(xtop.i1p) - v(xtop.i1n)
 let v2 = v(xtop.xmod.i2p) - v(xtop.xmod.i2n)
 wrdata system.txt clkpin rstpin caldone clk d q qb trim4 trim3 trim2 trim1 trim0
-+ supply supplydig isupply ir1 ir2 v1 v2
++ supply supplydig isupply ir1 ir2 v1 v2 master masterb
 .endc
 .end
