@@ -190,3 +190,78 @@ the first cut"). Its findings and where each stands:
      - The README's supply table. The comparator, the replica while calibrating and the level
        shifters are still over their budgets and listed as pending; supply_current is not measured
        in CI because the system run does not finish.
+
+A review of the corners work added cases SR1 to SR7, after CI of ee3a6cd and a reference loop
+simulated outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The comparator's self-timed phase generator (an RC timer into slow detectors) made the
+       modulator take about 420 timepoints a clock and diverge to "timestep too small"; three
+       reworks inside the scheme did not help.
+     - high
+     - Phases from the clock's two edges: the first stage is held in reset while clk is high and
+       released on the falling edge, amplitude detectors set an RS latch, which is the master of
+       the retiming flip-flop, and two identical slaves give d and db on the rising edge. No timer
+       or self-timed delay remains.
+     - Timepoints and CPU a clock printed by the modulator, system and calibration decks; the
+       transient stops are counted in CI. The budget of 70 timepoints a clock is not met and is
+       listed as pending (doc/failures/comparator-timepoints.md).
+   * - SR2
+     - decide_ns was timed from the rising edge, so the new timing would hold the whole high phase
+       in the figure, and no bench ran at 40 or 60 % duty or behind the level shifter.
+     - high
+     - decide_ns from the falling edge to the RS latch at 0.2 uA beyond the offset, stimulus just
+       after the rising edge, clock through the level shifter at 40 and 60 % duty; the setup
+       margin at 60 % duty is an own row.
+     - decision.decide_ns and the own row setup_margin at every corner and 8 seeds; the system
+       deck runs at 60 % duty and prints decision_margin_ns and setup_margin_ns, the calibration
+       deck at 40 %.
+   * - SR3
+     - A second stage fired by the release edge would decide on its own offset.
+     - high
+     - No delay-fired stage: NOR detectors whose threshold sits well below the first stage's reset
+       level fire only once the first stage has split.
+     - decision.offset_ua over 8 seeds at every corner with the replica's load.
+   * - SR4
+     - Weights set for one sampling instant lose up to 5.5 dB of SQNR over 40 to 60 % duty.
+     - medium
+     - VCVCC_2 of four units, VCVCC_p of one and a DAC copy of 0.3 I_ref, which weigh x1 at 0.25
+       and d at 0.6 relative to x2; the model gives 73.3 to 74.3 dB at 0.5 I_ref over the duty
+       range (doc/loop_weights.rst).
+     - The weight study of the loop model (rontemp/loop_weights.py); model.dr_db is not built yet.
+   * - SR5
+     - The loop model sampled 13.3 ns after the rising edge and would have read a negative delay
+       as a huge one.
+     - medium
+     - The model samples on the falling edge, decides DECIDE_NS later, moves the switch SWITCH_NS
+       after the rising edge, stops on a negative delay, and takes the weights as parameters; the
+       logic bench runs every case at 40 and 60 % duty.
+     - logic.bench_failures, and a pytest test that checks the model's decisions against an
+       independent solution of the loop equations.
+   * - SR6
+     - A comparator offset of 0.375 uA, about 5.4 trim codes, makes a search clip at the ends of
+       the trim, and the mean then misses by 1.6 codes.
+     - medium
+     - Not made: three recorded attempts on the input stage left the offset at up to 1.3 uA with
+       the replica's load (doc/failures/comparator-offset-edge-clocked.md). A correction set
+       before the search is still to come.
+     - decision.offset_codes printed beside offset_ua; the logic bench's cases at codes 2 and 29
+       with plus and minus 0.4 uA (own row calibration_offset_clip, listed as pending).
+   * - SR7
+     - 13,400 clocks of transistor simulation at 100 timepoints a clock exceed 170 core-minutes,
+       and CPU a clock differs by 2.5 times from host to host.
+     - medium
+     - CI must finish every run within 60 minutes on 8 cores, aiming at 240 core-minutes; the
+       calibration deck was to start from an operating point with rst_n low.
+     - The CI log's wall and CPU time (doc/cpu_budget.rst). The calibration deck's operating
+       point with the supplies up is not found yet and it keeps the supply ramp
+       (doc/failures/harness-calibration-operating-point.md).
