@@ -22,7 +22,7 @@ logic:
 	$(PYTHON) -m rontemp.logic
 
 # WHOLE CIRCUIT AT TYPICAL
-# Several hours of CPU: the whole circuit costs about 18 s a clock.
+# About 30 minutes of CPU: the whole circuit costs about 3.2 s a clock at tt.
 typical: rtl
 	signoff sim benches/whole_circuit.toml system --corner tt --samples 0
 
