@@ -2,6 +2,13 @@ rontemp loop stability
 
 Vdd vdd 0 {vdd}
 
+* TWO CIRCUITS
+* The front-end loops and the CMFB loops share only the supply, and their joint operating point
+* is not found at ss_cold although each half converges alone, so the deck holds them as two
+* circuits: stab_half chooses one, and the control block runs the second after a reset.
+.param stab_half=1
+.if (stab_half == 1)
+
 * FRONT END LOOPS
 * Each loop is read by Blackman's formula at the amplifier output: the node impedance with the
 * loop closed (Zc) and with the amplifier inputs held at AC ground by 1 F (Zk) give T = Zk/Zc - 1.
@@ -43,7 +50,7 @@ Ictk 0 xctk.vgc dc 0 ac 1
 Ctk_a xctk.fa 0 1
 Ctk_c xctk.fc 0 1
 
-.include benches/frontend_loads.spice
+.else
 
 * CMFB LOOPS
 * Each loop is measured closed: a common-mode AC current goes into both nodes of an integrator and
@@ -106,8 +113,12 @@ Xcmfb_rep vdd 0 cmfb_cp cmfb_cn cmfb_ri cmfb_rc cmfb_on cmfb_on cmfb_off cmfb_of
 + cmfb_off cmfb_off cmfb_off cmfb_off cmfb_off cmfb_k7 cmfb_k8 cmfb_k9 cmfb_k10 cmfb_ibr rontemp_replica
 Rcmfb_cp vdd cmfb_cp 100k
 Rcmfb_cn vdd cmfb_cn 100k
+.endif
+
+.include benches/frontend_loads.spice
 
 .control
+* FRONT-END CIRCUIT
 op
 ac dec 40 10 1g
 let min_pm = 360
@@ -148,6 +159,14 @@ let t0 = mag_loop[0]
 echo "loop_gain_frontend_ctat = $&t0"
 echo "pm_frontend_ctat_deg = $&pm"
 let min_pm = min(min_pm, pm)
+set min_pm_frontend = "$&min_pm"
+
+* CMFB CIRCUIT
+alterparam stab_half=2
+reset
+op
+ac dec 40 10 1g
+let min_pm = $min_pm_frontend
 
 let cmfb_w = 2*pi*frequency
 let cmfb_last = length(cmfb_w) - 1
