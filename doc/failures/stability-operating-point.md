@@ -23,6 +23,43 @@ gminsteps=100` (spice3 gmin stepping). The difficulty is the homotopy of the who
 the front end's npn13G2 returning NaN ("temperature limiting function") on the first iterations
 from zero.
 
-Fix: not made yet. The two halves need separate operating points, for example two circuits
-run one after the other in the deck's control block, or node sets for the front-end copies.
-The replica bench at ss_cold was not split.
+Fix (001cb5b): the two halves share only the ideal supply, so benches/stability.sp now holds
+them as two circuits in one deck. `.param stab_half=1` with `.if (stab_half == 1)` ... `.else`
+... `.endif` chooses the front-end copies or the CMFB loops; the control block runs op and AC on
+the front-end circuit, reads the PTAT and CTAT loops, keeps their smallest margin in a control
+variable, then `alterparam stab_half=2` and `reset` load the CMFB circuit, which gets its own op
+and AC. The formulas, the sweep and the printed names are unchanged, and min_pm_deg still
+takes the smallest of all five margins. signoff passes `.if` through to run.sp untouched, and a
+run keeps its seed across alterparam and reset. No cell changed, and no node set or option was
+needed.
+
+Runs, `signoff sim signoff/rontemp.toml stability --corner C` (tt and ff_hot with `-j 1 --out
+/tmp/...`), each run.log read for the transient fallback and failed stepping:
+
+| corner | deck | operating points | min_pm_deg | PTAT | CTAT | CMFB 1 | CMFB 2 | replica CMFB |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 59211e6 (one circuit) | true gmin and source stepping fail, transient op singular at cmfb_i1p; we stopped it after 3.5 min | none | | | | | |
+| ss_cold | 001cb5b (two circuits) | 4 of 4 by dynamic gmin stepping | 62.59 | 89.19 | 82.51 | 63.27 | 63.80 | 62.59 |
+| tt | 59211e6 | 2 of 2 by dynamic gmin stepping | 60.851 | 89.07 | 81.65 | 61.205 | 61.45 | 60.851 |
+| tt | 001cb5b | 4 of 4 by dynamic gmin stepping | 60.851 | 89.07 | 81.65 | 61.205 | 61.45 | 60.851 |
+| ff_hot | 59211e6 | 2 of 2 by dynamic gmin stepping | 58.52 | 89.247 | 81.408 | 58.702 | 58.83 | 58.52 |
+| ff_hot | 001cb5b | 4 of 4 by dynamic gmin stepping | 58.52 | 89.247 | 81.408 | 58.702 | 58.83 | 58.52 |
+
+Margins in degrees. Every other printed figure (crossovers, loop gains, phases) is also the same
+to the printed digits at tt and ff_hot. At ss_cold the crossovers are 203 kHz (PTAT), 1.21 MHz
+(CTAT), 1.10, 1.16 and 1.04 MHz (CMFB 1, 2, replica). The front end's npn13G2 still reports the
+NaN of the temperature limiting function once on the first iterations, and dynamic gmin stepping
+then converges. The bench now takes 7 to 9 s at each corner.
+
+The replica bench on 001cb5b (cells as at 59211e6), `signoff sim signoff/rontemp.toml replica
+--corner C -j 1 --out /tmp/...`:
+
+| corner | operating point | gain_ratio |
+|---|---|---|
+| tt | dynamic gmin stepping | 1.0086 |
+| ss_cold | dynamic gmin stepping | 1.0122 |
+| ff_hot | dynamic gmin stepping | 1.0068 |
+
+The transient fallback seen at ss_cold on 9286fad did not come back, with no transient op,
+failed stepping or singular matrix in any run.log, so the replica bench was left as it is. It
+cannot be split the same way: the front end biases the replica and integrator 1 there.
