@@ -54,5 +54,7 @@ between -40 and 125 C, about 0.0002 in density at the ends of the range. Part of
 integrator 1, whose nodes hold more than 34 MOhm each in an operating-point sweep of the bench
 with the loop open, which accounts for under 0.12 % of the 0.3 %. The rest is not traced.
 
-The widened common-mode source resistors, which lower the mismatch offset, are still taken back
-until the stability bench's operating point is made robust (the open item stability-op).
+The widened common-mode source resistors, which lower the mismatch offset, are still taken back.
+The stability bench now converges with them at every corner, but the replica bench then finds
+its operating point at ss_cold only by the transient fallback (the open item replica-op,
+doc/failures/stability-operating-point.md).

@@ -63,3 +63,21 @@ The replica bench on 001cb5b (cells as at 59211e6), `signoff sim signoff/rontemp
 The transient fallback seen at ss_cold on 9286fad did not come back, with no transient op,
 failed stepping or singular matrix in any run.log, so the replica bench was left as it is. It
 cannot be split the same way: the front end biases the replica and integrator 1 there.
+
+## With the wide common-mode source resistors
+
+The 2 um wide common-mode source resistors of doc/failures/modulator-density-error-rise.md
+(XRPP and XRPN, w=2u l=348u, in the integrator and the replica) were taken back because the
+stability bench lost its operating point at ss_cold. We ran the run.sp of the two-circuit deck
+(001cb5b) with those resistors in a scratch copy of cells.spice, `ngspice -b run.sp` in the run
+folder with signoff's .spiceinit: every operating point at every corner came by dynamic gmin
+stepping, min_pm_deg 61.47 (tt), 63.22 (ss_cold), 59.08 (ff_hot); front-end margins as above.
+
+The replica bench's run.sp at ss_cold with the same resistors found its operating point only by
+the transient fallback (dynamic and true gmin and source stepping failed), gain_ratio 1.0122, so
+that bench still holds the resistors back. Node sets on the front end of that bench (a, b, c,
+fa, fb, fc, vgp, vgc, scratch op-only runs) did not give a robust fix: the exact ss_cold values
+converged by gmin stepping at all three corners with the wide resistors, but the same values
+rounded to 10 mV (0.79, 1.64, 1.68, 1.48 V) sent the present cells at ss_cold to the transient
+fallback. So no node set is in the bench. The replica bench cannot be split like the stability
+bench, since its front end biases the replica and integrator 1.
