@@ -25,7 +25,7 @@ pins run from the 1.2 V core supply.
    | start-up        I_ref  DAC1 ^   |  VCVCC_a    ^ DAC2    |    |   | SAR trim search|
    |                             |   | VCVCC_p     |   VCVCC_2    |   |                |
    |                             |   +-----> comparator <----+    |   |                |
-   |                 I_ref/4 --->|  DAC copy ->  sums I2+a*I1-d   |   |                |
+   |             0.3 I_ref --->|  DAC copy ->  sums I2+a*I1-d   |   |                |
    |                             +--- switch <- d (retimed) ------+-->| bit      dout  |
    | replica quad cell + integrator (calibration only) -> comparator  |  trim[4:0]     |
    | level shifters and vdd-domain retiming  <---------------------------- controls   |
@@ -73,15 +73,18 @@ bench loads, made on the first cut).
 model/rontemp_loop.sv is a real-number model clocked at 16 MHz. It holds the level shifters'
 one-clock retiming of the window controls, the replica integrator on the main trim array less half
 a step, the replica's four converter units compared with I_ref/2, the comparator with its offset,
-its release 13.3 ns after the edge and its decision at 25 ns, the retiming flip-flop, and the main
-loop (both integrators on the trimmed capacitor, the prediction sum and the feedback switch). A trim
+its sample on the falling edge of clk and its decision DECIDE_NS later, the retiming flip-flop, the
+feedback switch moving SWITCH_NS after the rising edge, and the main loop (both integrators on the
+trimmed capacitor, solved exactly between events, and the prediction sum with the weights of the
+cells as built, four VCVCC_2 units, one VCVCC_p unit and a DAC copy of 0.3 I_ref). A trim
 segment that is switched off keeps its charge and brings it back when it is switched on, so a code
 that moves after the replica reset gives a wrong comparison. A comparison with no settled input
 decides at random from a fixed seed. The parameters are the plan's nominal values and the tt values
 of the integrator and replica cells. The front end, noise, compression and the corners' parameters
 are not in it yet.
 
-The logic bench (benches/cal_bench.sv) runs rontemp_cal around the model in nine cases:
+The logic bench (benches/cal_bench.sv) runs rontemp_cal around the model in these cases, each at
+40 % and 60 % clock duty:
 
 | case | position of 2*gm*T/C = 1 (main codes) | offset | code expected |
 |---|---|---|---|
@@ -90,6 +93,7 @@ The logic bench (benches/cal_bench.sv) runs rontemp_cal around the model in nine
 | odd code | 21.1 | 0 | 21 |
 | offset | 17.3 and 6.7 | +0.3 and -0.3 uA | 17 and 7, within one code |
 | reset in the middle of the second search | 5.0 | 0 | 5 |
+| offset at the ends of the trim (own row calibration_offset_clip) | 2 and 29 | +0.4 and -0.4 uA | 2 and 29, within one code |
 
 In every case the bench checks that cal_done comes within 80 clocks of the release of rst_n, that
 the first search ends at the model's code and the trim is the mean of both searches, that every new
@@ -129,8 +133,8 @@ and `signoff`, the sign-off command of this workplace. The IHP SG13G2 kit must b
 `$PDK_ROOT/ihp-sg13g2`, and the OpenROAD flow scripts at `$FLOW_HOME`.
 
 Run the whole circuit at typical; it prints its density, the front end's own ratio and the supply
-current among its figures. It needs about an hour of CPU, runs with the long time limits of
-benches/whole_circuit.toml, and for now stops on the transient's divergence before its end:
+current among its figures. It needs about 30 minutes of CPU and runs with the long time limits of
+benches/whole_circuit.toml:
 
     make typical
 
