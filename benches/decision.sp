@@ -20,7 +20,10 @@ Vdig vdd_dig 0 {vdd_dig}
 * The clock pin is driven at vdd_dig level with 1 ns edges behind 500 Ohm, and
 * reaches the comparator through the level shifter's clock path. run comes out
 * of its retiming flip-flop; every other control is held low.
-Vclk clk_src 0 pulse(0 {vdd_dig} {t0} 1n 1n {duty*period-1n} {period})
+* The clock starts high and falls at 2 ns, so the power-up below ends with the
+* first stage in reset and both detectors held low.
+Vclk clk_src clk_pre pulse(0 {vdd_dig} {t0} 1n 1n {duty*period-1n} {period})
+Vclk_pre clk_pre 0 pwl(0 {vdd_dig} 2n {vdd_dig} 3n 0)
 Rclk clk_src clk_d 500
 Cclk_d clk_d 0 20f  $ pin to level shifter
 Rrun_d vdd_dig run_d 10k
@@ -172,12 +175,23 @@ Xsw vdd_sw 0 d db run iref_d1 iref_d2 iref_dc i1p i1n i2p i2n cp cn ib_sw rontem
 Cd d 0 25f  $ comparator to switch, 200 um, and the down shifter's input
 Cdb db 0 20f
 
+
 .control
 let period = 62.5e-9
 let t0 = 10e-9
 let warm = 2
 let vh = vhalf
 set vh = "$&vh"
+
+* OPERATING POINT
+* Newton's DC iteration on this deck runs to NaN (the kit's MOS has no voltage
+* limiting), and gmin and source stepping fail with it. Every analysis therefore
+* takes its operating point from a power-up: no DC iteration, supplies and
+* sources ramped from zero over 1 us, 3 us in all, so the bias capacitors
+* settle. The latches power up in a state set by mismatch and are clocked
+* into their working state within the two warm-up clocks. optran must follow
+* each reset. An analysis that fails leaves no new plot: it sets bad.
+set bad = 0
 
 * OFFSET SEARCH
 * Three staircases at 40 % duty (the shortest settling before the sample), each
@@ -199,12 +213,22 @@ foreach rep 0 1
     alterparam xs0 = $&first_level
     alterparam xstep = $step
     reset
+    optran 1 0 0 10n 3u 1u
+    destroy all
     let tstop = t0 + (warm + $nlev) * period + 6e-9
     tran 0.5n $&tstop 0 2n
+    strcmp noplot $curplot const
+    if $noplot = 0
+      echo "analysis failed: offset search, rep_on $rep, $nlev levels"
+      set bad = 1
+    end
     if $pass = 0
       let tfrom = t0 + period
       let tfirst = t0 + warm * period
       let tlast = t0 + (warm + $nlev - 1) * period
+      foreach m icopy icmp isw ils iquad istim irep cp_first cp_last cn_first
+        let $m = 1e30
+      end
       meas tran icopy avg i(vcopy) from=$&tfrom to=$&tstop
       meas tran icmp avg i(vdd_cmp) from=$&tfrom to=$&tstop
       meas tran isw avg i(vdd_sw) from=$&tfrom to=$&tstop
@@ -215,6 +239,12 @@ foreach rep 0 1
       meas tran cp_first find v(cp) at=$&tfirst
       meas tran cp_last find v(cp) at=$&tlast
       meas tran cn_first find v(cn) at=$&tfirst
+      foreach m icopy icmp isw ils iquad istim irep cp_first cp_last cn_first
+        if $m > 1e29
+          echo "measure failed: $m, offset search, rep_on $rep"
+          set bad = 1
+        end
+      end
       let copy_ua = icopy * 1e6
       let comparator_ua = (-icmp - iquad - istim - icopy - irep) * 1e6
       let dacswitch_ua = -isw * 1e6
@@ -237,8 +267,13 @@ foreach rep 0 1
     let hit = -1
     while k < $nlev
       let tk = t0 + (warm + k + 1) * period + 5e-9
-      let qk = 0
+      let qk = 1e30
       meas tran qk find v(xcmp.q) at=$&tk
+      if qk > 1e29
+        echo "measure failed: q at level $&k, offset search, rep_on $rep, $nlev levels"
+        set bad = 1
+        let qk = 0
+      end
       if qk > $vh
         if hit < 0
           let hit = k
@@ -305,8 +340,15 @@ set wrong = 0
 foreach dutyval 0.4 0.6
   alterparam duty = $dutyval
   reset
+  optran 1 0 0 10n 3u 1u
+  destroy all
   let tstop = t0 + (warm + 7) * period + 6e-9
   tran 0.5n $&tstop 0 2n
+  strcmp noplot $curplot const
+  if $noplot = 0
+    echo "analysis failed: decision at duty $dutyval"
+    set bad = 1
+  end
   let worst_rise = $worst_rise
   let worst_fall = $worst_fall
   let worst_setup = $worst_setup
@@ -317,13 +359,19 @@ foreach dutyval 0.4 0.6
     let tk = t0 + (warm + k) * period
     let odd = k - 2 * floor(k / 2)
     let tfrom = tk + 2e-9
-    let te = 1
+    let te = 1e30
     meas tran te when v(clk)=$vh fall=1 td=$&tfrom
-    let tnext = 1
+    let tnext = 1e30
     meas tran tnext when v(clk)=$vh rise=1 td=$&te
     let tend = tk + period + 5e-9
-    let qend = 0
+    let qend = 1e30
     meas tran qend find v(xcmp.q) at=$&tend
+    foreach m te tnext qend
+      if $m > 1e29
+        echo "measure failed: $m, decision $&k at duty $dutyval"
+        set bad = 1
+      end
+    end
     let right = 0
     if odd = 1
       if qend < $vh
@@ -337,12 +385,21 @@ foreach dutyval 0.4 0.6
     let tq = te + 1
     let tqb = te + 1
     if right = 1
+      let tq = 1e30
+      let tqb = 1e30
       if odd = 1
         meas tran tq when v(xcmp.q)=$vh fall=1 td=$&te
         meas tran tqb when v(xcmp.qb)=$vh rise=1 td=$&te
       else
         meas tran tq when v(xcmp.q)=$vh rise=1 td=$&te
         meas tran tqb when v(xcmp.qb)=$vh fall=1 td=$&te
+      end
+      foreach m tq tqb
+        if $m > 1e29
+          echo "measure failed: $m, decision $&k at duty $dutyval"
+          set bad = 1
+          let $m = te + 1
+        end
       end
     else
       let wrong = wrong + 1
@@ -380,9 +437,18 @@ foreach dutyval 0.4 0.6
   set wrong = "$&wrong"
 end
 let tail_from = t0 + (warm + 1) * period
+foreach m tail_d1 tail_d2 tail_dc
+  let $m = -1e30
+end
 meas tran tail_d1 min v(iref_d1) from=$&tail_from to=$&tstop
 meas tran tail_d2 min v(iref_d2) from=$&tail_from to=$&tstop
 meas tran tail_dc min v(iref_dc) from=$&tail_from to=$&tstop
+foreach m tail_d1 tail_d2 tail_dc
+  if $m < -1e29
+    echo "measure failed: $m"
+    set bad = 1
+  end
+end
 let tail_min = tail_d1
 if tail_d2 < tail_min
   let tail_min = tail_d2
@@ -398,6 +464,14 @@ end
 if wrong > 0
   let decide = 999e-9
   let margin = -999e-9
+end
+* A failed analysis or measure leaves stale values: no figure may pass.
+if $bad = 1
+  echo "some analysis or measure failed: every figure set to fail"
+  let decide = 999e-9
+  let margin = -999e-9
+  set offset = 99
+  set offset_free = 99
 end
 
 let decide_ns = decide * 1e9
