@@ -175,7 +175,6 @@ Xsw vdd_sw 0 d db run iref_d1 iref_d2 iref_dc i1p i1n i2p i2n cp cn ib_sw rontem
 Cd d 0 25f  $ comparator to switch, 200 um, and the down shifter's input
 Cdb db 0 20f
 
-
 .control
 let period = 62.5e-9
 let t0 = 10e-9
@@ -184,13 +183,14 @@ let vh = vhalf
 set vh = "$&vh"
 
 * OPERATING POINT
-* Newton's DC iteration on this deck runs to NaN (the kit's MOS has no voltage
-* limiting), and gmin and source stepping fail with it. Every analysis therefore
+* Newton's DC iteration on this deck often runs to NaN (the kit's MOS has no
+* voltage limiting), and gmin and source stepping fail with it. Every analysis therefore
 * takes its operating point from a power-up: no DC iteration, supplies and
 * sources ramped from zero over 1 us, 3 us in all, so the bias capacitors
 * settle. The latches power up in a state set by mismatch and are clocked
-* into their working state within the two warm-up clocks. optran must follow
-* each reset. An analysis that fails leaves no new plot: it sets bad.
+* into their working state within the two warm-up clocks. optran is given
+* again after each reset, which rebuilds the circuit. An analysis that fails
+* leaves no new plot: it sets bad.
 set bad = 0
 
 * OFFSET SEARCH

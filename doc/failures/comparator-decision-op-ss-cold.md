@@ -57,3 +57,8 @@ no "timestep too small", no failed measure and no wrong decision.
 |---|---|---|---|---|
 | ss_cold | 7.12 to 7.52 | 17.16 to 17.54 | -0.705 to 0.525 | -10.07 to 7.50 |
 | tt | 8.10 to 8.50 | 16.22 to 16.56 | -0.615 to 0.495 | -8.79 to 7.07 |
+| ff_hot | 10.00 to 10.29 | 14.43 to 14.69 | -0.525 to 0.435 | -7.50 to 6.21 |
+
+The path that reports a failed analysis or measure was not exercised on this bench: no run
+failed. In a small scratch deck a failed `meas` left the value set before it, and `strcmp` of
+$curplot with const told a plot left by tran from none.
