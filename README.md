@@ -34,33 +34,35 @@ pins run from the 1.2 V core supply.
 
 ## Results
 
-Each figure names the run that made it. Every circuit figure so far comes from the schematic (no
-cell is drawn yet, and the model serves only the logic bench so far). "CI" is .ci/run on a clean
-clone of ea311aa. "whole" is `signoff sim benches/whole_circuit.toml calibration --corner tt` (long
-time limits) on the cells of f390127 with the comparator at minimum-length PMOS, and "by hand" is a
-copy of the CI calibration deck of 386bf58 run to its end at tt; both are from before the quad
-cells' bias law changed. What is not met or not measured stands in signoff/pending with its reason.
+Each figure names the run that made it. Every circuit figure comes from the schematic (no cell is
+drawn yet, and the model serves only the logic bench and the weight study so far). "CI" is .ci/run
+on a clean clone of 8577c60, whose cells and benches are those of this tree: 52.2 minutes on 8
+cores and 405 core-minutes, SIGNOFF OPEN with 18 of 24 rows met. What is not met or not measured
+stands in signoff/pending with its reason.
 
 | row (specification) | limit | figure | source | run |
 |---|---|---|---|---|
-| density error at +0.25 / -0.25 | at most 1 %FS | 0.2325 / 0.375 (tt), 0.22 / 0.35 (ss_cold), 0.3025 / 0.42 (ff_hot) %FS | schematic | CI |
-| density error, 4 mismatch seeds at tt | at most 1 %FS | 0.16 to 1.18 %FS over five finished runs; seed 1 misses at -0.25, three runs stopped on the transient's divergence | schematic | CI |
-| rms swing of V1 / V2 at -0.25, tt | (printed) | 0.155 / 0.147 V | schematic | CI |
-| decision time at 0.2 uA beyond offset, with the replica's load, 8 seeds at each corner | at most 31 ns | 18.59 to 20.23 ns | schematic | CI |
-| comparator offset with the replica's load, 8 seeds at each corner | (reported) | -0.375 to +0.345 uA | schematic | CI |
+| density error at +0.25 / -0.25 | at most 1 %FS | 0.065 / 0.0675 (tt), 0.0675 / 0.07 (ss_cold), 0.0775 / 0.0875 (ff_hot) %FS | schematic | CI |
+| density error, 4 mismatch seeds at tt | at most 1 %FS | 0.1575 to 0.9725 %FS over seven finished runs; seed 2 at +0.25 stopped on "timestep too small" at 5.13 us | schematic | CI |
+| rms swing of V1 / V2 at -0.25, tt | (printed) | 0.143 / 0.121 V | schematic | CI |
+| whole circuit, conversion after calibration | at most 1 %FS | 0.018 (tt), 0.078 (ss_cold), 0.034 (ff_hot) %FS over 400 clocks | schematic and logic | CI |
+| supply current while converting, tt | at most 320 uA | 202.1 uA | schematic and logic | CI |
+| calibration cycles from reset release | at most 80 | 64.6 at each corner | schematic and logic | CI |
+| integrator gain error after calibration, 8 seeds at each corner | within 5 % | 1.03 (ff_hot), 3.02 (tt), 3.78 (ss_cold) % without mismatch; 0.53 to 8.01 % over the 19 seeds that finished, 5 seeds stopped in the supply ramp | schematic and logic | CI |
+| retiming flip-flop's setup margin at 60 % duty, whole circuit (own figure) | (printed) | 11.97 (tt), 11.54 (ss_cold), 13.34 (ff_hot) ns | schematic and logic | CI |
+| decision time from the falling edge at 0.2 uA beyond offset, replica's load, 40 and 60 % duty, 8 seeds at each corner | at most 31 ns | 7.04 to 10.29 ns | schematic | CI |
+| setup margin at 60 % duty, decision bench, 8 seeds at each corner (own row) | at least 0 | 14.43 ns and more | schematic | CI |
+| comparator offset with the replica's load, 8 seeds at each corner | (reported) | -0.705 to +0.525 uA, -10.1 to +7.5 trim codes | schematic | CI |
 | smallest phase margin (front end and common-mode loops) | at least 45 deg | 58.5 to 62.6 deg over the three corners | schematic | CI |
 | front end start-up | at most 10 us | 2.61 to 3.71 us over the three corners | schematic | CI |
 | largest npn13G2 collector-emitter voltage, tt | 1.5 V | 0.75 V | schematic | CI |
 | unit gm drift over -40 to 125 C (own row, printed) | | 0.46 to 0.50 % over the three corners | schematic | CI |
-| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 0.38 % (tt), 0.41 % (ss_cold), 0.37 % (ff_hot) | schematic | CI |
-| trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 3.4 to 28.0 over the three corners | schematic | CI |
+| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 0.365 to 0.414 % over the three corners | schematic | CI |
+| trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 3.43 to 27.96 over the three corners | schematic | CI |
 | replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0068 to 1.0122 over the three corners | schematic | CI |
-| calibration cycles from reset release, tt | at most 80 | 64.5 (not measured in CI) | schematic and logic | whole, by hand |
-| integrator gain error after calibration, tt | within 5 % | 0.11 % (search codes 13 and 10, trim 12); 0.61 % (codes 15 and 12, trim 14) by hand (not measured in CI) | schematic and logic | whole, by hand |
-| calibration logic bench around the loop model (9 cases) | 0 failures | 0 | model and logic | CI |
+| calibration logic bench around the loop model, 40 and 60 % duty | 0 failures | 0 | model and logic | CI |
+| calibration logic bench, codes 2 and 29 with 0.4 uA of offset (own row) | 0 failures | 8 | model and logic | CI |
 | outputs of the calibration logic unknown after reset | 0 | 0 of 14 | logic | CI |
-| integrator gain error before calibration, tt | (reported) | 4.0 %, an estimate from the trim table | schematic and logic | whole |
-| whole circuit, conversion at typical | at most 1 %FS | not measured: the system run stops on the transient's divergence; 0.46 %FS over the 29 clocks it converted | schematic and logic | whole |
 | worst setup / hold slack of the calibration logic, routed, slow and fast corners with a 5 % derate | at least 0 | 5.858 / 0.258 ns | logic | CI |
 | routing violations of the calibration logic | 0 | 0 | logic | CI |
 
@@ -113,17 +115,19 @@ doc/failures/transient-newton-divergence.md. Currents that one cell delivers as 
 counted where they are drawn from vdd. The quad cells' bias law changed after that run. The front
 end and integrator rows add its change as found from operating points of the front end with its
 bench loads at tt and 27 C (the law takes 3.7 uA more and each unit's bias rises from 2.62 uA to
-2.66 uA), so they and the total are estimates until the whole circuit is run again.
+2.66 uA), so they are estimates. The comparator and switch rows come from the decision bench of the
+clock-edge comparator, and the integrator row does not yet hold the two VCVCC_2 units added for
+the comparator's weights (about 12 uA more); the measured total is the system deck's.
 
 | cell | budget (plan) | from vdd at tt | note |
 |---|---|---|---|
 | front end | 30 uA | 34.9 uA of its own, 38.9 uA more delivered as bias | 16 % over, 3.7 uA of it for the quad cells' bias law (doc/failures/vcvcc-gain-curvature.md) |
 | both integrators with their seven converters | 80 uA | 60.5 uA from vdd plus 10.2 uA of front-end bias into the integrators and 18.6 uA into the converters, 89 uA in all | 12 % over; the converters' bias law (doc/failures/vcvcc-gain-curvature.md) sets it |
-| comparator | 25 uA | 32.1 uA of its own (46.8 uA from vdd, of which 17 uA feeds the tails of VCVCC_p and VCVCC_2 and 2.6 uA the DAC copy) | over; the common-mode sources and the edge timer add to the first cut's current |
-| feedback switch | 15 uA | 5.5 uA plus 5.1 uA of bias | met |
+| comparator | 25 uA | 17.5 uA of its own with the clock-edge phases (decision bench at tt, replica open; 14.8 to 20.4 uA over the corners and seeds of CI) | met |
+| feedback switch | 15 uA | 5.2 uA plus 5 uA of bias (decision bench at tt) | met |
 | replica | 20 uA, off while converting | 0.1 uA while converting; about 65 uA while calibrating | over while calibrating (its quad cell and integrator run at full bias) |
 | level shifters | 5 uA | 6.2 uA | 24 % over, switching current of the clock path |
-| total | 155 uA planned, 320 uA limit | 193 uA | within the limit |
+| total | 155 uA planned, 320 uA limit | 202.1 uA (system deck at tt, CI of 8577c60; the rows above are from the earlier run) | within the limit |
 
 ## Set-up
 
