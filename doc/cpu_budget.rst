@@ -75,7 +75,9 @@ CI
 
 CI runs 14 modulator runs, the decision bench at 3 corners with 8 seeds (each run with two
 duties), 3 system runs of about 540 clocks, 27 calibration runs of about 110 clocks, the short
-benches, the logic benches, the flow and the planted faults. From the costs above the system runs
-take about 30 minutes of CPU each and the calibration runs about 6, so CI needs about 350 to 400
-core-minutes on this machine, over the 240 aimed at. The CI figures of the latest run are in the
-README.
+benches, the logic benches, the flow and the planted faults. .ci/run on a clean clone of 8577c60 took 52.2 minutes on 8 cores and
+405 core-minutes (user and system time from GNU time around .ci/run), within the 60 minutes and
+over the 240 core-minutes aimed at. Every system run and every nominal calibration run finished;
+the modulator took 218 to 230 timepoints and 0.76 to 0.94 s of CPU a clock, and the system deck
+301 to 314 timepoints a clock while calibrating and 315 to 326 while converting, at 3.4 to 3.6 s
+a clock. A host half as fast would take about 105 minutes, inside CI's limit but over the 60.
