@@ -21,3 +21,29 @@ samples 2 and 4) and once at 15.2 us (ss_cold sample 8), so the stop depends on 
 not cured. The next attempt is a supply ramp whose slope the step control follows through the
 logic's thresholds, or a start-up of the switch's logic held in a known state by run while vdd
 rises.
+
+## The ramp stops traced further
+
+Scratch copies of the calibration deck cut at 1.6 to 3 us (`signoff sim` with `--samples 8`,
+two corners, cells of 20d5030) reproduce the stops: samples 4 and 7 at tt stopped at 0.84 us,
+and samples 2 and 4 at ss_cold. Runs with every node saved up to a stop show three separate
+causes, all in the ramp with the clock stopped.
+
+- The front end's start-up was held off until the ramp ended, so the core sat near zero current
+  through the ramp, where the npn13G2 self-heating is least stable. This is mended
+  (doc/failures/frontend-startup-on-ramp.md). With it, one run of eight stopped at each corner
+  (sample 1 at tt at 1.35 us, sample 1 at ss_cold at 1.17 us).
+- At tt sample 1 the comparator's first stage, released because the stopped clock is low,
+  regenerates as slowly as vdd rises, and its detector output det_n moves at 0.017 V/ns into
+  the RS latch, which flips inside a long step.
+- At ss_cold sample 1 the level shifter's delay inverters (run_late_b, swap_late_b,
+  rep_conn_late_b) and up-shift latches move at up to 0.033 V/ns into their next stages, and the
+  replica's open bias lines ibq7 to ibq10 drift up with vdd.
+
+Holding the stopped clock high instead, so that the first stage sits in reset through the ramp,
+moved the tt stop to sample 6 at 0.50 us, so it was not kept. Every bistable of the macro
+resolves somewhere on the ramp and the draw decides which one does so inside a long step. The
+remedy that remains is a defined state for the level shifter and the comparator while the macro
+is idle (for example the first stage held in reset and the shifter's latches cleared while
+neither cal_en nor run is set), which changes the comparator's and the shifter's ports and is
+not done yet.

@@ -29,3 +29,23 @@ in reset. Small changes elsewhere, such as the clock source, also decide whether
 Fix so far: none. The calibration deck starts from the supply ramp as the system deck does,
 now at 40 % duty. A seed that depends on homotopy luck would also give a deck that converges
 at one corner and not at another, so we did not commit the converging variant with static pins.
+
+## Further attempts
+
+One fault of the harness was found first: d_cosim drives every output low until its first
+event, so at the operating point the macro saw rst_int, rep_rst and trim4 low, a state the
+logic never gives in reset. Each attempt below was an operating point alone, in a scratch copy
+of the calibration deck at tt with the front end of the start-up fix
+(doc/failures/frontend-startup-on-ramp.md).
+
+| attempt | result |
+|---|---|
+| rst_int, rep_rst and trim4 ORed with a hold that is high through the operating point (XSPICE d_or), `.option rshunt=1e12` | fails: "The temperature limiting function received NaN" on the first iteration, singular at xtop.xmod.xint1.bp0, then every homotopy and the transient fallback fail |
+| the same with cal_en held high as well | fails the same way |
+| the same hold, with `.nodeset` of 20 front end nodes (vgp, vgc, vnp, vnc, vcn, vq, a, b, c, x and the amplifier nodes) taken from the front end alone settled at tt | fails the same way, singular also at xtop.xls.swap_m |
+
+The NaN comes on the first Newton iteration whatever the initial guess of the front end, and
+the kit's rppd cells report "V(i1,c) voltage is greater than specified by vmax" on the same
+iterations, so the iterates run away in the PSP devices of the rest of the circuit before any
+homotopy starts. Three more attempts did not find an operating point, so the deck keeps the
+supply ramp.
