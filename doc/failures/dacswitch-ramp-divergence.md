@@ -47,3 +47,20 @@ remedy that remains is a defined state for the level shifter and the comparator 
 is idle (for example the first stage held in reset and the shifter's latches cleared while
 neither cal_en nor run is set), which changes the comparator's and the shifter's ports and is
 not done yet.
+
+## Fix for the calibration deck
+
+The calibration deck only needs the macro powered and in reset; the system deck keeps the 2 us
+ramp that the start-up rule asks for. The calibration deck now switches the supplies on in
+125 ns, so every bistable resolves on the supply's edge, which the step control follows. Scratch
+copies of the deck cut at 3 us, on the cells with the start-up fix:
+
+| ramp | tt, 8 samples | ss_cold, 8 samples | ff_hot, 8 samples |
+|---|---|---|---|
+| 2 us | 1 stop (sample 1, 1.35 us) | 1 stop (sample 1, 1.17 us) | none |
+| 125 ns | none | none | none |
+
+The release stays a whole number of clocks after t = 0 (10.125 us), since the post reads the
+searches at fixed clock edges after it. A release half a clock off made it read the decisions
+at the wrong edges. The nominal system runs on the 2 us ramp passed the same cut at all three
+corners.
