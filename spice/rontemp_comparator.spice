@@ -73,28 +73,36 @@ XMrs_qbnb qb q vss vss sg13_hv_nmos w=0.5u l=0.45u
 * RETIMING
 * The RS latch is the master of the retiming flip-flop: it follows the first
 * stage while clk is low and holds while clk is high, when both detectors are
-* held low. Two identical slave latches, open while clk is high, take qb and q
+* held low. Two identical slave latches, open while clk is high, take q and qb
 * on the rising edge, so d and db leave the clock through equal paths and loads.
-* from qb to d
-XMret_tn qb clk_i ret_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ open while clk is high
-XMret_tp qb clk_b ret_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+* Each slave takes its master node through a clocked inverter, so the RS latch
+* sees only gates. A transmission gate there met the slave's keeper while both
+* were on and kicked q or qb by 0.6 V at every change of d, which stopped a
+* mismatch run on "timestep too small".
+* from q to d
+XMret_ip ret_pi q vdd vdd sg13_hv_pmos w=1u l=0.4u  $ clocked inverter, q side
+XMret_icp ret_s1 clk_b ret_pi vdd sg13_hv_pmos w=1u l=0.4u  $ on while clk is high
+XMret_icn ret_s1 clk_i ret_ni vss sg13_hv_nmos w=0.5u l=0.45u
+XMret_in ret_ni q vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMret_s1p ret_s2 ret_s1 vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMret_s1n ret_s2 ret_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_s2p ret_s3 ret_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ keeper
-XMret_s2n ret_s3 ret_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_kn ret_s3 clk_b ret_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ closes the loop while clk is low
-XMret_kp ret_s3 clk_i ret_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+XMret_kp ret_pk ret_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ clocked keeper, weak
+XMret_kcp ret_s1 clk_i ret_pk vdd sg13_hv_pmos w=0.5u l=0.4u  $ on while clk is low
+XMret_kcn ret_s1 clk_b ret_nk vss sg13_hv_nmos w=0.5u l=0.45u
+XMret_kn ret_nk ret_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMret_outp d ret_s1 vdd vdd sg13_hv_pmos w=4u l=0.4u  $ switch logic, down shifter and 200 um of wire
 XMret_outn d ret_s1 vss vss sg13_hv_nmos w=2u l=0.45u
-* from q to db, the same
-XMretb_tn q clk_i retb_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ open while clk is high
-XMretb_tp q clk_b retb_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+* from qb to db, the same
+XMretb_ip retb_pi qb vdd vdd sg13_hv_pmos w=1u l=0.4u  $ clocked inverter, qb side
+XMretb_icp retb_s1 clk_b retb_pi vdd sg13_hv_pmos w=1u l=0.4u  $ on while clk is high
+XMretb_icn retb_s1 clk_i retb_ni vss sg13_hv_nmos w=0.5u l=0.45u
+XMretb_in retb_ni qb vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMretb_s1p retb_s2 retb_s1 vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMretb_s1n retb_s2 retb_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_s2p retb_s3 retb_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ keeper
-XMretb_s2n retb_s3 retb_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_kn retb_s3 clk_b retb_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ closes the loop while clk is low
-XMretb_kp retb_s3 clk_i retb_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+XMretb_kp retb_pk retb_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ clocked keeper, weak
+XMretb_kcp retb_s1 clk_i retb_pk vdd sg13_hv_pmos w=0.5u l=0.4u  $ on while clk is low
+XMretb_kcn retb_s1 clk_b retb_nk vss sg13_hv_nmos w=0.5u l=0.45u
+XMretb_kn retb_nk retb_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMretb_outp db retb_s1 vdd vdd sg13_hv_pmos w=4u l=0.4u  $ switch logic, down shifter and 200 um of wire
 XMretb_outn db retb_s1 vss vss sg13_hv_nmos w=2u l=0.45u
 
