@@ -40,22 +40,28 @@ XMfirst_n first_n first_p vss vss sg13_hv_nmos w=1u l=4u
 XMreset first_p clk_i first_n vss sg13_hv_nmos w=1u l=0.45u  $ small for charge injection
 
 * CLOCK BUFFERS
+* The first buffer slews into 54 fF, so clk_b bends over about a nanosecond and
+* the step control sees it. Unloaded, clk_b and clk_i both switched inside one
+* step of 0.4 ns on the pin's ramp, and the Newton iterations of that step ran
+* clk_i and the flip-flop's nodes to hundreds of volts.
 XMclk1p clk_b clk vdd vdd sg13_hv_pmos w=1u l=0.4u  $ minimum, the only load on clk
 XMclk1n clk_b clk vss vss sg13_hv_nmos w=0.5u l=0.45u
+XCclk_b clk_b vss cap_cmim w=6u l=6u  $ 54 fF, slew of clk_b
 XMclk2p clk_i clk_b vdd vdd sg13_hv_pmos w=2u l=0.4u  $ reset switch, detectors and flip-flops
 XMclk2n clk_i clk_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * AMPLITUDE DETECTORS
-* The first stage rests near 1.2 V in reset, well above these NOR gates' threshold
-* of about 0.85 V, so a detector only fires once its side of the first stage
-* has fallen through its regeneration. The weak PMOS sets that threshold, and
-* the clock holds both outputs low while clk is high.
-XMdet_pc det_p_top clk_i vdd vdd sg13_hv_pmos w=1u l=0.4u  $ off in reset, no crowbar current
-XMdet_pp det_p first_p det_p_top vdd sg13_hv_pmos w=0.5u l=2u  $ weak, low threshold
+* The first stage rests near 1.2 V in reset, well above these inverters'
+* threshold of about 0.85 V, so a detector only fires once its side of the first
+* stage has fallen through its regeneration. The weak PMOS sets that threshold.
+* Its source is clk_b, which is low while clk is high, so there is no crowbar
+* current in reset and no stack node between two PMOS. Such a node floated
+* whenever clk was high and ran to 13 to 17 V in the Newton iterations of each
+* long step over the rising edge.
+XMdet_pp det_p first_p clk_b vdd sg13_hv_pmos w=0.5u l=2u  $ weak, low threshold
 XMdet_pn det_p first_p vss vss sg13_hv_nmos w=1u l=0.45u  $ strong against the weak PMOS
 XMdet_pk det_p clk_i vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds the detector low in reset
-XMdet_nc det_n_top clk_i vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMdet_np det_n first_n det_n_top vdd sg13_hv_pmos w=0.5u l=2u
+XMdet_np det_n first_n clk_b vdd sg13_hv_pmos w=0.5u l=2u
 XMdet_nn det_n first_n vss vss sg13_hv_nmos w=1u l=0.45u
 XMdet_nk det_n clk_i vss vss sg13_hv_nmos w=0.5u l=0.45u
 
