@@ -14,52 +14,45 @@ XMrail2 rail_low rail_low vss vss sg13_hv_nmos w=1.5u l=4u  $ about 1.0 V at eve
 XCrail_high rail_high vss cap_cmim w=26u l=26u  $ 1 pF, gate charge of one edge moves it under 20 mV
 XCrail_low rail_low vss cap_cmim w=26u l=26u
 
-* LOGIC
-* Logic and driver PMOS are 0.8 um long. At 0.4 um the whole circuit stopped on "timestep
-* too small" during the supply ramp at ss_cold (doc/failures/dacswitch-ramp-divergence.md).
+* LOGIC AND SWING-REDUCED GATES
+* Each switch gate is one gate between the rails, driven by d and db at full
+* swing, so a decision reaches the switch pairs through one stage. A PMOS at 0 V
+* sees 1.85 V of drive from rail_high, and an NMOS at 3.3 V sees 2.3 V above
+* rail_low. PMOS are 0.8 um long. At 0.4 um the whole circuit stopped on
+* "timestep too small" during the supply ramp at ss_cold (failure note "Whole
+* circuit stops in the supply ramp at ss_cold with 0.4 um switch logic").
 * While run is low the DAC pairs hold the n side, so the reset integrators carry
 * a constant current and the replica search sees a constant offset, which the
 * swapped search cancels; a switching DAC would add a decision-dependent term.
-* Both DAC gates are the same AOI21, out = not(a and b or c), with c at vss on
-* the p side and run_b on the n side, so while converting d and db see equal
-* gates in equal states and gate_p and gate_n move with equal delays.
-XMdac_ppa dac_p_top d vdd vdd sg13_hv_pmos w=1u l=0.8u
-XMdac_ppb dac_p_top run vdd vdd sg13_hv_pmos w=1u l=0.8u
-XMdac_ppc dac_p_b vss dac_p_top vdd sg13_hv_pmos w=1u l=0.8u  $ always on, matches the n side
-XMdac_pna dac_p_b d dac_p_mid vss sg13_hv_nmos w=1u l=0.45u
-XMdac_pnb dac_p_mid run vss vss sg13_hv_nmos w=1u l=0.45u
-XMdac_pnc dac_p_b vss vss vss sg13_hv_nmos w=0.5u l=0.45u  $ always off, matches the n side
-XMdac_npa dac_n_top db vdd vdd sg13_hv_pmos w=1u l=0.8u
-XMdac_npb dac_n_top run vdd vdd sg13_hv_pmos w=1u l=0.8u
-XMdac_npc dac_n_b run_b dac_n_top vdd sg13_hv_pmos w=1u l=0.8u
-XMdac_nna dac_n_b db dac_n_mid vss sg13_hv_nmos w=1u l=0.45u
-XMdac_nnb dac_n_mid run vss vss sg13_hv_nmos w=1u l=0.45u
-XMdac_nnc dac_n_b run_b vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds the n side on while run is low
-XMcopy_ppa copy_p_b d vdd vdd sg13_hv_pmos w=1u l=0.8u
-XMcopy_ppb copy_p_b run vdd vdd sg13_hv_pmos w=1u l=0.8u
-XMcopy_pna copy_p_b d copy_p_mid vss sg13_hv_nmos w=1u l=0.45u
-XMcopy_pnb copy_p_mid run vss vss sg13_hv_nmos w=1u l=0.45u
-XMcopy_npa copy_n_b db vdd vdd sg13_hv_pmos w=1u l=0.8u
-XMcopy_npb copy_n_b run vdd vdd sg13_hv_pmos w=1u l=0.8u
-XMcopy_nna copy_n_b db copy_n_mid vss sg13_hv_nmos w=1u l=0.45u
-XMcopy_nnb copy_n_mid run vss vss sg13_hv_nmos w=1u l=0.45u
-XMrunp run_b run vdd vdd sg13_hv_pmos w=1u l=0.8u
+* Both DAC gates are the same AOI21, out = not(a and b or c): gate_p takes db
+* with c at run_b, gate_n takes d with c at vss, so while converting d and db see
+* equal gates in equal states and gate_p and gate_n move with equal delays.
+XMrunp run_b run vdd vdd sg13_hv_pmos w=1u l=0.8u  $ static, minimum
 XMrunn run_b run vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMdumpp dump_b run_b vdd vdd sg13_hv_pmos w=1u l=0.8u
-XMdumpn dump_b run_b vss vss sg13_hv_nmos w=0.5u l=0.45u
-
-* SWING-REDUCED DRIVERS
-* Inverters between the rails; 2/1 um drive two switches and two dummies each
-XMdrv_pp gate_p dac_p_b rail_high rail_high sg13_hv_pmos w=2u l=0.8u
-XMdrv_pn gate_p dac_p_b rail_low vss sg13_hv_nmos w=1u l=0.45u
-XMdrv_np gate_n dac_n_b rail_high rail_high sg13_hv_pmos w=2u l=0.8u
-XMdrv_nn gate_n dac_n_b rail_low vss sg13_hv_nmos w=1u l=0.45u
-XMdrv_cpp gate_cp copy_p_b rail_high rail_high sg13_hv_pmos w=2u l=0.8u
-XMdrv_cpn gate_cp copy_p_b rail_low vss sg13_hv_nmos w=1u l=0.45u
-XMdrv_cnp gate_cn copy_n_b rail_high rail_high sg13_hv_pmos w=2u l=0.8u
-XMdrv_cnn gate_cn copy_n_b rail_low vss sg13_hv_nmos w=1u l=0.45u
-XMdrv_dumpp gate_dump dump_b rail_high rail_high sg13_hv_pmos w=2u l=0.8u
-XMdrv_dumpn gate_dump dump_b rail_low vss sg13_hv_nmos w=1u l=0.45u
+XMgp_pa gate_p_top db rail_high rail_high sg13_hv_pmos w=4u l=0.8u  $ two in series, twice a driver
+XMgp_pb gate_p_top run rail_high rail_high sg13_hv_pmos w=4u l=0.8u
+XMgp_pc gate_p run_b gate_p_top rail_high sg13_hv_pmos w=4u l=0.8u  $ on while converting
+XMgp_na gate_p db gate_p_mid vss sg13_hv_nmos w=2u l=0.45u  $ two in series, twice a driver
+XMgp_nb gate_p_mid run rail_low vss sg13_hv_nmos w=2u l=0.45u
+XMgp_nc gate_p run_b rail_low vss sg13_hv_nmos w=1u l=0.45u  $ holds the p side off while run is low
+XMgn_pa gate_n_top d rail_high rail_high sg13_hv_pmos w=4u l=0.8u
+XMgn_pb gate_n_top run rail_high rail_high sg13_hv_pmos w=4u l=0.8u
+XMgn_pc gate_n vss gate_n_top rail_high sg13_hv_pmos w=4u l=0.8u  $ always on, matches the p side
+XMgn_na gate_n d gate_n_mid vss sg13_hv_nmos w=2u l=0.45u
+XMgn_nb gate_n_mid run rail_low vss sg13_hv_nmos w=2u l=0.45u
+XMgn_nc gate_n vss rail_low vss sg13_hv_nmos w=1u l=0.45u  $ always off, matches the p side
+* copy gates, NOR of the opposite decision and run_b
+XMgcp_pa gate_cp_top db rail_high rail_high sg13_hv_pmos w=4u l=0.8u  $ two in series, as the DAC gates
+XMgcp_pb gate_cp run_b gate_cp_top rail_high sg13_hv_pmos w=4u l=0.8u
+XMgcp_na gate_cp db rail_low vss sg13_hv_nmos w=1u l=0.45u  $ one driver
+XMgcp_nb gate_cp run_b rail_low vss sg13_hv_nmos w=1u l=0.45u
+XMgcn_pa gate_cn_top d rail_high rail_high sg13_hv_pmos w=4u l=0.8u
+XMgcn_pb gate_cn run_b gate_cn_top rail_high sg13_hv_pmos w=4u l=0.8u
+XMgcn_na gate_cn d rail_low vss sg13_hv_nmos w=1u l=0.45u
+XMgcn_nb gate_cn run_b rail_low vss sg13_hv_nmos w=1u l=0.45u
+* dump gate, on while run is low
+XMgd_p gate_dump run rail_high rail_high sg13_hv_pmos w=2u l=0.8u  $ the inverter that drove it before
+XMgd_n gate_dump run rail_low vss sg13_hv_nmos w=1u l=0.45u
 
 * SWITCH PAIRS
 XMdac1_p i1p gate_p iref_d1 vss sg13_hv_nmos w=4u l=0.45u  $ 10 uA, weak inversion, tail near 1.0 V
