@@ -111,3 +111,108 @@ Not found. What is known:
 Not mended. The modulator deck still stops at tt with the committed cells, and the decision
 bench loses 3 of 8 mismatch samples at tt. Single decision runs at tt, ss_cold and ff_hot
 (`--samples 0`) passed.
+
+# Mismatch sample 2 stops just after a rising edge
+
+What failed: in CI of 8577c60 the modulator deck at tt, mismatch sample 2, ratio +0.25 stopped
+on "timestep too small" at 5.13 us. The seven other sample runs finished.
+
+## Reproduction
+
+`signoff sim signoff/rontemp.toml modulator --corner tt --samples 2 --at ratio=0.25 -j 2` on
+20d5030 (the cells of 8577c60) wrote the deck of sample 2. A scratch copy of it with `save all`,
+cut at 5.3 us, stopped at 5.1253 us with "trouble with node vdd", 0.3 ns into the pin's
+rising ramp at 5.125 us.
+
+- After the ramp's breakpoint the run took steps of 0.1 and 0.2 ns, a tenth of the ramp and the
+  largest that ngspice allows there, and the next step failed. At 0.3 ns clk was at 0.98 V and every other node was
+  still at its old level.
+- In that clock d had to change (qb at 3.3 V, the slave's s1 at 0 V).
+- In the twelve clocks before, the first step after the edge was 0.003 to 0.1 ns. The one other
+  clock with steps of 0.1 and 0.2 ns had no change of d and got through after one rejected step.
+
+The failed step spans the whole rising edge: clk_b, clk_i, the slave latches, d, the switch's AOI
+gates and drivers, and the first stage's reset all switch between 0.5 and 1.5 ns after the
+edge.
+
+## Which nodes diverge
+
+We compiled the kit's PSP 103 source with OpenVAF into a scratch model that prints a device's
+terminal voltages when any of them exceeds 8 V (used in /tmp only, never by the project). It
+gives another trajectory than the kit's binary, but it shows every Newton iteration that leaves
+the rails, whether or not the step is then saved by a smaller one. Runs of the modulator deck at
+tt, ratio +0.25, with this model:
+
+| cells | deck | steps with an iterate beyond 8 V | largest iterate |
+|---|---|---|---|
+| 20d5030 | sample 2, first 10.9 us | 146 (40 at rising edges, 106 at falling edges) | 2.1 kV |
+| 1cbc825 (first attempt below) | nominal, first 13.3 us | 26 | 2.3 kV |
+| 1cbc825 with the detectors fed from clk_b | nominal, 10 us | 8 | 246 V |
+| 851d896 (the fix) | nominal, 10 us | 0 | below 8 V |
+
+- Every such step is the one that ends 0.7 ns after a clock edge, the step over the clock
+  buffers.
+- With the cells of 20d5030 each of them began with det_p_top or det_n_top at 13 to 17 V. These
+  are the stack nodes between the detectors' clock PMOS and their weak PMOS, which float while
+  clk is high.
+- The large ones went on into the retiming slaves (s1 and s2 of one slave swinging between -157
+  and +547 V in successive iterations), the RS latch, which the slave's transmission gate ties
+  to its loop, and the switch's AOI gates.
+- With the detectors' stack node gone, the first node out of range was clk_i, at 13.4 V in the
+  first iteration, with clk_b at -0.6 V. Both clock buffers switch inside the same 0.4 ns step
+  on the pin's linear ramp, which has no curvature for the step control to see.
+
+## Attempts
+
+1. 1cbc825: each slave takes its master node through a clocked inverter with a clocked keeper,
+   in place of the transmission gate. In a small testbench (comparator and switch, d changing
+   every clock) this cut the kick of the slave onto q and qb at the rising edge from 0.64 to
+   0.035 V. It did not cure the stop. The nominal run
+   (`signoff sim signoff/rontemp.toml modulator --corner tt --samples 4 --at ratio=0.25 -j 2`)
+   stopped at 16.5003 us, again 0.3 ns after a rising edge, after steps of 0.1 and 0.2 ns, in a
+   clock where d changed.
+2. 851d896: the detectors' weak PMOS take their source from clk_b, which is low while clk is
+   high, so no stack node is left and there is still no crowbar current in reset. The first
+   clock buffer drives 54 fF (cap_cmim, 6 x 6 um), so clk_b falls and rises over about a
+   nanosecond, and the step control follows its bend before clk_i switches.
+
+## Fix and figures
+
+The fix is 851d896 on top of 1cbc825. The slaves keep their clocked inverters, since they take
+the RS latch out of the slave's loop. The figures below are with the cells of 851d896.
+
+| run (cells of 851d896, `signoff sim signoff/rontemp.toml ...`) | corner, sample, ratio | density_error_pct | timepoints_per_clock |
+|---|---|---|---|
+| `modulator --corner tt --samples 4 --at ratio=0.25 -j 2` | tt, nominal, +0.25 | 0.065 | 233.3 |
+| the same | tt, samples 1 to 4, +0.25 | 0.7975, 0.7275, 0.1725, 0.5225 | 233.4 to 236.7 |
+| `modulator --corner tt --samples 4 --at ratio=-0.25 -j 1` | tt, nominal, -0.25 | 0.07 | 232.7 |
+| the same | tt, samples 1 to 4, -0.25 | 0.935, 0.5925, 0.305, 0.3925 | 233.9 to 236.9 |
+| `modulator --corner ss_cold,ff_hot --samples 0 -j 1` | ss_cold, nominal, +0.25 / -0.25 | 0.065 / 0.065 | 241.1 / 239.1 |
+| the same | ff_hot, nominal, +0.25 / -0.25 | 0.0775 / 0.0825 | 230.9 / 231.0 |
+
+Every run reached its end. Sample 2 at +0.25, the run that stopped in CI, gave 0.7275 %FS. The
+mismatch draws follow the order of the devices in the netlist, so with the new devices the
+samples are not the same draws as in CI.
+
+| run (cells of 851d896) | decide_ns | setup_margin_ns | wrong decisions |
+|---|---|---|---|
+| `signoff sim signoff/rontemp.toml decision --corner tt -j 1`, 8 samples | 8.62 to 9.10 | 15.66 to 16.05 | 0 |
+| `signoff sim signoff/rontemp.toml decision --corner ss_cold -j 1`, 8 samples | 7.59 to 8.19 | 16.50 to 17.00 | 0 |
+
+The load on clk_b adds its slew to the clock path. decide_ns is timed from clk at the
+comparator's pin, so it includes that delay, and stays far within its 31 ns.
+
+In CI of 8577c60 the nominal runs gave 0.065 / 0.0675 (tt), 0.0675 / 0.07 (ss_cold) and 0.0775 /
+0.0875 %FS (ff_hot), and the modulator took 218 to 230 timepoints a clock. With the fix it takes
+231 to 241, about 4 % more, for the bend of clk_b.
+
+## State
+
+Mended for the runs above: all 14 modulator runs and all 16 decision runs with the cells of
+851d896 reached their end. That is no proof that no draw or corner stops, since a stop needs a
+long step over an edge in a clock where d changes. The scratch model shows no iterate beyond
+8 V in 10 us of the nominal deck, against 8 to 146 steps with such iterates in the variants
+before, so the margin is much larger than before. The whole-circuit decks (calibration and
+system) have not been run with these cells, and the ramp divergence in the supply ramp
+(failure note "Whole circuit stops in the supply ramp at ss_cold with 0.4 um switch logic") is
+a separate fault.
