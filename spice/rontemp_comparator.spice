@@ -40,22 +40,28 @@ XMfirst_n first_n first_p vss vss sg13_hv_nmos w=1u l=4u
 XMreset first_p clk_i first_n vss sg13_hv_nmos w=1u l=0.45u  $ small for charge injection
 
 * CLOCK BUFFERS
+* The first buffer slews into 54 fF, so clk_b bends over about a nanosecond and
+* the step control sees it. Unloaded, clk_b and clk_i both switched inside one
+* step of 0.4 ns on the pin's ramp, and the Newton iterations of that step ran
+* clk_i and the flip-flop's nodes to hundreds of volts.
 XMclk1p clk_b clk vdd vdd sg13_hv_pmos w=1u l=0.4u  $ minimum, the only load on clk
 XMclk1n clk_b clk vss vss sg13_hv_nmos w=0.5u l=0.45u
+XCclk_b clk_b vss cap_cmim w=6u l=6u  $ 54 fF, slew of clk_b
 XMclk2p clk_i clk_b vdd vdd sg13_hv_pmos w=2u l=0.4u  $ reset switch, detectors and flip-flops
 XMclk2n clk_i clk_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * AMPLITUDE DETECTORS
-* The first stage rests near 1.2 V in reset, well above these NOR gates' threshold
-* of about 0.85 V, so a detector only fires once its side of the first stage
-* has fallen through its regeneration. The weak PMOS sets that threshold, and
-* the clock holds both outputs low while clk is high.
-XMdet_pc det_p_top clk_i vdd vdd sg13_hv_pmos w=1u l=0.4u  $ off in reset, no crowbar current
-XMdet_pp det_p first_p det_p_top vdd sg13_hv_pmos w=0.5u l=2u  $ weak, low threshold
+* The first stage rests near 1.2 V in reset, well above these inverters'
+* threshold of about 0.85 V, so a detector only fires once its side of the first
+* stage has fallen through its regeneration. The weak PMOS sets that threshold.
+* Its source is clk_b, which is low while clk is high, so there is no crowbar
+* current in reset and no stack node between two PMOS. Such a node floated
+* whenever clk was high and ran to 13 to 17 V in the Newton iterations of each
+* long step over the rising edge.
+XMdet_pp det_p first_p clk_b vdd sg13_hv_pmos w=0.5u l=2u  $ weak, low threshold
 XMdet_pn det_p first_p vss vss sg13_hv_nmos w=1u l=0.45u  $ strong against the weak PMOS
 XMdet_pk det_p clk_i vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds the detector low in reset
-XMdet_nc det_n_top clk_i vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMdet_np det_n first_n det_n_top vdd sg13_hv_pmos w=0.5u l=2u
+XMdet_np det_n first_n clk_b vdd sg13_hv_pmos w=0.5u l=2u
 XMdet_nn det_n first_n vss vss sg13_hv_nmos w=1u l=0.45u
 XMdet_nk det_n clk_i vss vss sg13_hv_nmos w=0.5u l=0.45u
 
@@ -73,28 +79,36 @@ XMrs_qbnb qb q vss vss sg13_hv_nmos w=0.5u l=0.45u
 * RETIMING
 * The RS latch is the master of the retiming flip-flop: it follows the first
 * stage while clk is low and holds while clk is high, when both detectors are
-* held low. Two identical slave latches, open while clk is high, take qb and q
+* held low. Two identical slave latches, open while clk is high, take q and qb
 * on the rising edge, so d and db leave the clock through equal paths and loads.
-* from qb to d
-XMret_tn qb clk_i ret_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ open while clk is high
-XMret_tp qb clk_b ret_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+* Each slave takes its master node through a clocked inverter, so the RS latch
+* sees only gates. A transmission gate there met the slave's keeper while both
+* were on and kicked q or qb by 0.6 V at every change of d, which stopped a
+* mismatch run on "timestep too small".
+* from q to d
+XMret_ip ret_pi q vdd vdd sg13_hv_pmos w=1u l=0.4u  $ clocked inverter, q side
+XMret_icp ret_s1 clk_b ret_pi vdd sg13_hv_pmos w=1u l=0.4u  $ on while clk is high
+XMret_icn ret_s1 clk_i ret_ni vss sg13_hv_nmos w=0.5u l=0.45u
+XMret_in ret_ni q vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMret_s1p ret_s2 ret_s1 vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMret_s1n ret_s2 ret_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_s2p ret_s3 ret_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ keeper
-XMret_s2n ret_s3 ret_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_kn ret_s3 clk_b ret_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ closes the loop while clk is low
-XMret_kp ret_s3 clk_i ret_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+XMret_kp ret_pk ret_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ clocked keeper, weak
+XMret_kcp ret_s1 clk_i ret_pk vdd sg13_hv_pmos w=0.5u l=0.4u  $ on while clk is low
+XMret_kcn ret_s1 clk_b ret_nk vss sg13_hv_nmos w=0.5u l=0.45u
+XMret_kn ret_nk ret_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMret_outp d ret_s1 vdd vdd sg13_hv_pmos w=4u l=0.4u  $ switch logic, down shifter and 200 um of wire
 XMret_outn d ret_s1 vss vss sg13_hv_nmos w=2u l=0.45u
-* from q to db, the same
-XMretb_tn q clk_i retb_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ open while clk is high
-XMretb_tp q clk_b retb_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+* from qb to db, the same
+XMretb_ip retb_pi qb vdd vdd sg13_hv_pmos w=1u l=0.4u  $ clocked inverter, qb side
+XMretb_icp retb_s1 clk_b retb_pi vdd sg13_hv_pmos w=1u l=0.4u  $ on while clk is high
+XMretb_icn retb_s1 clk_i retb_ni vss sg13_hv_nmos w=0.5u l=0.45u
+XMretb_in retb_ni qb vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMretb_s1p retb_s2 retb_s1 vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMretb_s1n retb_s2 retb_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_s2p retb_s3 retb_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ keeper
-XMretb_s2n retb_s3 retb_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_kn retb_s3 clk_b retb_s1 vss sg13_hv_nmos w=0.5u l=0.45u  $ closes the loop while clk is low
-XMretb_kp retb_s3 clk_i retb_s1 vdd sg13_hv_pmos w=0.5u l=0.4u
+XMretb_kp retb_pk retb_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ clocked keeper, weak
+XMretb_kcp retb_s1 clk_i retb_pk vdd sg13_hv_pmos w=0.5u l=0.4u  $ on while clk is low
+XMretb_kcn retb_s1 clk_b retb_nk vss sg13_hv_nmos w=0.5u l=0.45u
+XMretb_kn retb_nk retb_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMretb_outp db retb_s1 vdd vdd sg13_hv_pmos w=4u l=0.4u  $ switch logic, down shifter and 200 um of wire
 XMretb_outn db retb_s1 vss vss sg13_hv_nmos w=2u l=0.45u
 
