@@ -4,18 +4,14 @@ rontemp whole from a supply ramp through calibration, then the integrator gain c
 .param duty=0.4
 
 * The whole circuit finds no operating point with the supplies up
-* (doc/failures/harness-calibration-operating-point.md), so this deck starts
-* from zero and switches the supplies on in 125 ns. The system deck covers the
-* slow ramp. On a 2 us ramp each bistable of the macro resolves while vdd
-* creeps, and some draws stopped on "timestep too small" when one did so inside
-* a long step (doc/failures/dacswitch-ramp-divergence.md). rst_n is held until
-* vdd has been up for the start-up time. The release must fall on a whole
-* clock, as the logic's clock edges do.
-.param tramp=125n tstartup=10u
+* (doc/failures/harness-calibration-operating-point.md), so this deck also
+* starts from a supply ramp, and rst_n is held until vdd has been up for the
+* start-up time.
+.param tramp=2u tstartup=10u
 .param trelease={tramp+tstartup}
 
 * SUPPLIES
-* Switched on from zero, behind the package and supply-line resistance
+* Ramps from zero, behind the package and supply-line resistance.
 vsup vsup 0 pwl(0 0 {tramp} {vdd})
 rsup vsup vdd 2
 vsupd vsupd 0 pwl(0 0 {tramp} {vdd_dig})
@@ -35,7 +31,7 @@ save v(clk_pin) v(rst_pin) v(cal_done) v(xtop.clk) v(xtop.d) v(xtop.xmod.xcmp.q)
 + @n.xtop.xfe.xr1.nr1[ibody] @n.xtop.xfe.xr2.nr1[ibody]
 * trelease + 66 calibration clocks + 40 converting clocks for the gain check
 * The step is capped at 5 ns rather than the 1 ns output step: the start-up is
-* quiet for 10 us, and every clock edge is a breakpoint of the sources.
+* quiet for 11 us, and every clock edge is a breakpoint of the sources.
 * CPU and timepoints are read at the ends of the start-up, of the calibration
 * and of the settling after it.
 let t_release = trelease

@@ -337,11 +337,32 @@ def integrator_gain(time, clock, v1, v2, decision, supply, released):
     return gamma * CLOCK_PERIOD * alpha / beta, alpha, beta
 
 
+# The calibration deck starts from a transient operating point, so the front end must have
+# settled before the release.
+FRONTEND_DRIFT_PCT = 0.5
+DRIFT_CLOCKS = 4
+
+
+def frontend_drift_pct(waves, release):
+    """Change of I_P + I_C from the clocks before the release to the last clocks of the run."""
+    time = wave.column(waves, "time")
+    reference = np.abs(wave.column(waves, "ir1")) + np.abs(wave.column(waves, "ir2"))
+    before = wave.window_mean(time, reference, release - DRIFT_CLOCKS * CLOCK_PERIOD, release)
+    end = wave.window_mean(time, reference, time[-1] - DRIFT_CLOCKS * CLOCK_PERIOD, time[-1])
+    if end <= 0:
+        raise MeasurementError("the front end carries no current")
+    return abs(before / end - 1) * 100
+
+
 def calibration(directory):
     waves = wave.read_wrdata(os.path.join(directory, "calibration.txt"))
     time = wave.column(waves, "time")
     supply = wave.column(waves, "supply")
     release, done = calibration_timing(waves)
+    drift = frontend_drift_pct(waves, release)
+    if drift > FRONTEND_DRIFT_PCT:
+        raise MeasurementError(f"the front end's reference current moves by {drift:.3g} % between the "
+                               f"release and the end of the run")
     first, second, mean = search_codes(waves, release)
     code = trim_code(waves, time[-1])
     if code != mean:
@@ -354,6 +375,7 @@ def calibration(directory):
     print_figure("search_code_first", first)
     print_figure("search_code_second", second)
     print_figure("trim_code", code)
+    print_figure("frontend_drift_pct", drift)
     print_figure("integrator_gain", gain)
     print_figure("gain_error_pct", abs(gain / GAIN_TARGET - 1) * 100)
     # Not simulated at the nominal code: the calibrated gain is scaled by the trim table.

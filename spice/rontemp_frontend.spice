@@ -68,7 +68,7 @@ XCC vgc vdd cap_cmim w=40u l=40u ; 2.4 pF, R2 gives this loop about ten times th
 * Once vnp rises XMSS takes s to vss, leaving the 0.1 uA of the pull-up as the only cost.
 XMSU s vss vdd vdd sg13_hv_pmos w=0.5u l=400u ; always on, 0.1 uA
 XMSS s vnp vss vss sg13_hv_nmos w=1u l=4u ; undegenerated, beats the pull-up well below full current
-XMST vgp s vss vss sg13_hv_nmos w=1u l=1u
+XMST vgp s vss vss sg13_hv_nmos w=0.5u l=8u ; about 2 uA, so the core comes up at a pace the step control follows
 * On a supply ramp XMSU's channel charge pulls s below vss and holds the start-up off until the
 * ramp ends. XCS lifts s with vdd instead, 0.8 uA on a 2 us ramp.
 XCS s vdd cap_cmim w=18.3u l=18.3u ; 0.5 pF

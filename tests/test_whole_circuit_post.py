@@ -359,3 +359,21 @@ def test_record_ending_inside_the_search_fails():
     rows = rows[rows[:, 0] < (RELEASE_CLOCK + 50) * PERIOD]
     with pytest.raises(post.MeasurementError, match="clock edges"):
         post.search_codes(as_waves(rows), (RELEASE_CLOCK - 0.5) * PERIOD)
+
+
+def test_calibration_front_end_settled(tmp_path, capsys):
+    write(tmp_path, "calibration", search_record(*SEARCH_14))
+    post.calibration(tmp_path)
+    assert figures(capsys.readouterr().out)["frontend_drift_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_calibration_front_end_still_moving_fails(tmp_path):
+    # 2 % more reference current up to the release than at the end of the run
+    rows = search_record(*SEARCH_14)
+    column = {name: COLUMNS.index(name) + 1 for name in COLUMNS}
+    early = rows[:, 0] < RELEASE_CLOCK * PERIOD
+    rows[early, column["ir1"]] *= 1.02
+    rows[early, column["ir2"]] *= 1.02
+    write(tmp_path, "calibration", rows)
+    with pytest.raises(post.MeasurementError, match="front end's reference current moves by 2 %"):
+        post.calibration(tmp_path)

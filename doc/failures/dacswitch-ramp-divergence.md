@@ -48,19 +48,30 @@ is idle (for example the first stage held in reset and the shifter's latches cle
 neither cal_en nor run is set), which changes the comparator's and the shifter's ports and is
 not done yet.
 
-## Fix for the calibration deck
+## Attempts on the calibration deck's start
 
-The calibration deck only needs the macro powered and in reset; the system deck keeps the 2 us
-ramp that the start-up rule asks for. The calibration deck now switches the supplies on in
-125 ns, so every bistable resolves on the supply's edge, which the step control follows. Scratch
-copies of the deck cut at 3 us, on the cells with the start-up fix:
+The calibration deck only needs the macro powered and in reset. Scratch copies of the deck cut
+at 3 us, each at tt, ss_cold and ff_hot with the nominal run and mismatch samples 1 to 8 (27
+runs), counted the runs that stopped on "timestep too small":
 
-| ramp | tt, 8 samples | ss_cold, 8 samples | ff_hot, 8 samples |
-|---|---|---|---|
-| 2 us | 1 stop (sample 1, 1.35 us) | 1 stop (sample 1, 1.17 us) | none |
-| 125 ns | none | none | none |
+| start | cells | stops |
+|---|---|---|
+| 2 us ramp | start-up fix (XCS) | tt samples 4 and 7 before it; 1 at tt, 1 at ss_cold, none at ff_hot of the samples after it |
+| supplies switched on in 125 ns | start-up fix | none of the 24 samples; the full deck then stopped at 65 ns in the nominal tt run |
+| vdd_dig on in 125 ns, then vdd | start-up fix | 16 of 27, every ff_hot run |
+| transient operating point (optran, 1 us ramp held to 6 us), supplies up, logic held in reset | start-up fix | none of 9 at tt, 4 of 8 samples at ss_cold |
+| 2 us ramp | with the comparator's stack-node fix (doc/failures/modulator-timestep-too-small.md) | 3 of 27 |
+| supplies switched on in 125 ns | the same | 2 of 27 |
+| 2 us ramp | and the start-up device XMST weakened to about 2 uA | 1 of 27 (tt sample 5) |
+| supplies switched on in 125 ns | the same | 1 of 27 (ss_cold sample 3) |
 
-The release stays a whole number of clocks after t = 0 (10.125 us), since the post reads the
-searches at fixed clock edges after it. A release half a clock off made it read the decisions
-at the wrong edges. The nominal system runs on the 2 us ramp passed the same cut at all three
-corners.
+The ss_cold sample 2 stop of the stack-node fix's cells came in the start-up transient itself:
+XMST, 1/1 um with s near vdd, pulled vgp down by tens of microamperes and the core nodes moved
+at 27 mV/ns into the npn13G2 diodes. At 0.5/8 um it pulls about 2 uA and the core comes up over
+a few hundred nanoseconds (frontend_startup 2.41, 2.89 and 1.99 us at tt, ss_cold and ff_hot).
+
+No start tried removes every stop. Each change of a circuit redraws which bistable resolves
+inside a long step on the ramp, so a start chosen for its count on one set of cells is luck. The
+deck keeps the 2 us ramp of the system deck and the port rule. What would remove the cause is
+a defined power-up state of the level shifter's latches and flip-flops and of the comparator's
+first stage, so that no bistable has to choose while vdd creeps.

@@ -31,3 +31,11 @@ outweighs XMSU's channel charge on any ramp, at no static current. XMSU keeps it
 
 The figures after are from `signoff sim signoff/rontemp.toml startup --corner C`. The slow
 100 us ramp now settles before the ramp ends at every corner (settle_slow 60 to 76 us).
+
+## The start-up transient
+
+With s lifted the start-up fires in the ramp, and XMST, then 1/1 um, pulled vgp down with tens
+of microamperes. A mismatch sample at ss_cold stopped on "timestep too small" while the core
+nodes moved at 27 mV/ns. XMST is now 0.5/8 um, about 2 uA, and the core comes up over a few
+hundred nanoseconds. `signoff sim signoff/rontemp.toml startup --corner C` then gave startup_us
+2.41 (tt), 2.89 (ss_cold) and 1.99 us (ff_hot).
