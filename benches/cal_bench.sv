@@ -131,7 +131,7 @@ module cal_case #(
       #7 rst_n = 1'b0;
       #5;
       if (cal_done !== 1'b0 || trim !== MID_CODE || rep_rst !== 1'b1 || rep_int !== 1'b0 ||
-          rep_conn !== 1'b0 || swap !== 1'b0 || cal_en !== 1'b0 || run !== 1'b0 || rst_int !== 1'b1)
+          rep_conn !== 1'b0 || swap !== 1'b0 || cal_en !== 1'b1 || run !== 1'b0 || rst_int !== 1'b1)
         fail("outputs not at their reset values while rst_n is low");
       repeat (2) @(posedge clk);
     end

@@ -148,6 +148,8 @@ module rontemp_cal (
 
   // CONTROLS
   // Registered from the next state, so each is clean for whole clocks.
+  // cal_en is high in reset so that the replica's bias, dump node and I_ref/2 copies have
+  // settled before the first trial; it took about eight clocks after release.
   always_ff @(posedge clk or negedge rst_n_int) begin
     if (!rst_n_int) begin
       rst_int  <= 1'b1;
@@ -156,7 +158,7 @@ module rontemp_cal (
       rep_int  <= 1'b0;
       rep_conn <= 1'b0;
       swap     <= 1'b0;
-      cal_en   <= 1'b0;
+      cal_en   <= 1'b1;
       dout     <= 1'b0;
     end else begin
       rst_int  <= !done_next;
