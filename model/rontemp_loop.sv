@@ -107,7 +107,9 @@ module rontemp_loop #(
   // SEARCH CODES
   // The code each search must end at: the largest one at which the replica, integrating I_ref/2
   // for two clocks, still reads the gain as high. The offset adds in the first search and
-  // subtracts in the second, where the comparator inputs are swapped.
+  // subtracts in the second, where the replica integrates into its other node and compares
+  // against the other I_ref/2 copy on the other comparator input. The model has one copy and
+  // no quad cell offset, so only the comparator offset changes sign here.
   function automatic logic gain_high(input int code, input real offset_sign);
     real v_end;
     v_end = 0.5 * I_REF * 2.0 * T / capacitance(code[4:0], C_FIXED - REPLICA_SHORT_STEPS * C_STEP);
@@ -245,7 +247,7 @@ module rontemp_loop #(
 
     i_loop    = UNITS_2 * GM_UNIT * v2 + UNITS_P * GM_UNIT * v1 - DAC_COPY * d * I_REF;
     i_replica = UNITS_REPLICA * GM_UNIT * v_replica - 0.5 * I_REF;
-    if (swap_v) i_replica = -i_replica;
+    if (swap_v) i_replica = -i_replica;   // second search, replica output reversed
 
     i_compare = OFFSET;
     if (run_v) i_compare += i_loop;
