@@ -11,8 +11,6 @@ Vrst rsts 0 pwl(0 {vdd} {tstart} {vdd} {tstart+1n} 0)
 Rrst rsts rst 1k
 Vint ints 0 pwl(0 0 {tstart} 0 {tstart+1n} {vdd} {tstart+2*tclk} {vdd} {tstart+2*tclk+1n} 0)
 Rint ints win 1k
-Vwinb winbs 0 pwl(0 {vdd} {tstart} {vdd} {tstart+1n} 0 {tstart+2*tclk} 0 {tstart+2*tclk+1n} {vdd})
-Rwinb winbs winb 1k
 Rcal vdd cal_en 10k
 Rconn vdd rep_conn 10k
 Rswap swap 0 10k
@@ -42,7 +40,10 @@ Xfe_load vdd 0 fe_ip fe_ic fe_d1 fe_d2 fe_dc nc_ri nc_rc
 .include benches/frontend_loads.spice
 
 * REPLICA
+* The I_ref/2 copy reaches the replica through about 250 um of wire, as in the macro. While the
+* window is open its drain follows rn, so the wire's charge counts as integrated current.
 Vri iref_fe iref_ri 0
+cw_ri iref_ri 0 25f
 * Its compare reference is not needed here; a bench sink of the same size stands in
 Irc iref_rc 0 {iunit}
 Rrc iref_rc 0 100meg
@@ -51,7 +52,9 @@ Xrep vdd 0 cp cn iref_ri iref_rc rst win rep_conn swap cal_en
 
 * INTEGRATOR 1 WITH ITS LOADS
 * Front end sinks of 5 uA on each node with their drains, the idle feedback switch, VCVCC_a into
-* held nodes and VCVCC_p; the second I_ref/2 copy is switched into i1n for two clocks.
+* held nodes and VCVCC_p. Integrator 1 in the loop has no switched copy whose drain follows its
+* node, so the second I_ref/2 copy runs into a held node and a source of its current, gated by
+* the window, integrates into i1n for two clocks.
 Iip i1p 0 {iunit}
 Rip i1p 0 100meg
 Iic i1n 0 {iunit}
@@ -75,10 +78,10 @@ XSKP i1p 0 0 0 sg13_hv_nmos w=8u l=1u ng=2     ; front end sink drain
 XSKN i1n 0 0 0 sg13_hv_nmos w=8u l=1u ng=2
 cw_i1p i1p 0 15f
 cw_i1n i1n 0 15f
-XSW1 i1n win iw 0 sg13_hv_nmos w=2u l=0.5u
-XSW2 dump winb iw 0 sg13_hv_nmos w=2u l=0.5u
+XSW2 dump vdd iw 0 sg13_hv_nmos w=2u l=0.5u
 Vdump dumpv 0 1.5
 Vcur dumpv dump 0
+Bwin i1n 0 i=i(vcur)*v(win)/{vdd}
 
 * At ff and -40 C no operating point is found without a shunt, since several nodes (the off trim
 * plates among them) are held by femtoamperes. 1 TOhm from every node draws at most 3.6 pA.

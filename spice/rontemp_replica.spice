@@ -11,11 +11,11 @@ XNintb intm cal_en vss vss sg13_hv_nmos w=1u l=0.5u
 XPinta intb rep_int vdd vdd sg13_hv_pmos w=1u l=0.5u
 XPintb intb cal_en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XNintg g_int_n intb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XPintg intnm intb vdd vdd sg13_hv_pmos w=2u l=0.5u
-XNidmpa g_dump_ri rep_int vss vss sg13_hv_nmos w=0.5u l=0.5u
-XNidmpb g_dump_ri calb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XPintg g_int_n swap intnm vdd sg13_hv_pmos w=2u l=0.5u
+XNidmpa g_idump rep_int vss vss sg13_hv_nmos w=0.5u l=0.5u
+XNidmpb g_idump calb vss vss sg13_hv_nmos w=0.5u l=0.5u
 XPidmpa idmpm rep_int vdd vdd sg13_hv_pmos w=2u l=0.5u
-XPidmpb idmpm2 calb idmpm vdd sg13_hv_pmos w=2u l=0.5u
+XPidmpb g_idump calb idmpm vdd sg13_hv_pmos w=2u l=0.5u
 XNcona conb rep_conn conm vss sg13_hv_nmos w=1u l=0.5u
 XNconb conm cal_en vss vss sg13_hv_nmos w=1u l=0.5u
 XPcona conb rep_conn vdd vdd sg13_hv_pmos w=1u l=0.5u
@@ -35,10 +35,10 @@ XPqdmpb g_qdump calb qdmpm vdd sg13_hv_pmos w=2u l=0.5u
 
 * INTEGRATION WINDOW
 * Outside the window the sink is dumped into dmp, held at the common mode, so that the sink's
-* drain does not move when the window opens and brings no charge into rn. The second search
-* integrates the other copy into rp (SECOND SEARCH below).
-XSI1 rn g_int_n iref_ri vss sg13_hv_nmos w=2u l=0.5u
-XSI2 dmp g_dump_ri iref_ri vss sg13_hv_nmos w=2u l=0.5u
+* drain does not move when the window opens and brings no charge into the integrator. The
+* second search integrates into rp (SECOND SEARCH below).
+XSI1 rn g_int_n iint vss sg13_hv_nmos w=2u l=0.5u
+XSI2 dmp g_idump iint vss sg13_hv_nmos w=2u l=0.5u
 
 * DUMP NODE
 * XFD follows fg down by the Vgs that XFB has at the same density, so dmp sits at ibr, the
@@ -51,10 +51,12 @@ XFO fg calb vss vss sg13_hv_nmos w=0.5u l=0.5u  ; holds fg low after calibration
 
 * CAPACITORS
 * As in the main integrators, one instance for each part. The fixed part is half a trim step
-* (21.7 fF) below the main integrators' and a further 38 fF below for the replica's own loads
-* (common-mode sinks, window path, load stand-ins), set from the replica bench at tt.
-XCP rp vss cap_cmim w=36.33u l=36.33u         ; 1.986 pF
-XCN rn vss cap_cmim w=36.33u l=36.33u
+* (21.7 fF) below the main integrators' and a further 88 fF below for the replica's own loads
+* (common-mode sinks, window path, load stand-ins, and the I_ref/2 copy's drain, wire and
+* crossing switches, which follow the node while the window is open), set from the replica
+* bench at tt.
+XCP rp vss cap_cmim w=35.87u l=35.87u         ; 1.936 pF
+XCN rn vss cap_cmim w=35.87u l=35.87u
 
 * TRIM ARRAY
 XTP0 rp bp0 cap_cmim w=5.325u l=5.325u        ; 43.4 fF
@@ -159,59 +161,38 @@ XQDO qbd calb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * COMPARATOR CONNECTION
 * Gain too high must give bit 1, so qn goes to cn and the first search's reference to cp. In the
-* second search rp falls instead of rn, so the quad outputs keep their sides and the reference,
-* now the other copy, goes to cn; that search reads bit 1 as gain too low.
+* second search rp falls instead of rn, so the quad outputs keep their sides and the reference
+* goes to cn; that search reads bit 1 as gain too low.
 XCQ1 cn g_conn qn vss sg13_hv_nmos w=4u l=0.5u
 XCQ2 cp g_conn qp vss sg13_hv_nmos w=4u l=0.5u
-XCR1 cp g_str iref_rc vss sg13_hv_nmos w=2u l=0.5u
+XCR1 cp g_str icmp vss sg13_hv_nmos w=2u l=0.5u
 XCQ3 cp vss qn vss sg13_hv_nmos w=4u l=0.5u      ; off, keeps each input's load as before
 XCQ4 cn vss qp vss sg13_hv_nmos w=4u l=0.5u
-XCR2 cn g_swp iref_ri vss sg13_hv_nmos w=2u l=0.5u
+XCR2 cn g_swp icmp vss sg13_hv_nmos w=2u l=0.5u
 XCQ5 vdd g_qdump qn vss sg13_hv_nmos w=4u l=0.5u
 XCQ6 vdd g_qdump qp vss sg13_hv_nmos w=4u l=0.5u
-XCR3 vdd g_rdump_rc iref_rc vss sg13_hv_nmos w=2u l=0.5u
+XCR3 vdd g_qdump icmp vss sg13_hv_nmos w=2u l=0.5u
 
 * SECOND SEARCH
-* The second search swaps the roles of the two I_ref/2 copies and integrates into rp. The copy
+* The second search swaps the two I_ref/2 copies at the inputs and integrates into rp. The copy
 * ratio, the quad cell's offset and the comparator's offset then change sign between the two
-* searches and drop out of their mean. Each copy always has a path: the integrated one into dmp
-* outside the window, the compared one into vdd outside the compare.
-* These devices come last so that every device above keeps its mismatch draw.
-* window into rn, first search: g_int_n = rep_int and cal_en and not swap
+* searches and drop out of their mean. These devices come last so that every device above keeps
+* its mismatch draw.
+* copy crossing, static during each search
+XXI1 iint swapb iref_ri vss sg13_hv_nmos w=2u l=0.5u
+XXC1 icmp swapb iref_rc vss sg13_hv_nmos w=2u l=0.5u
+XXI2 iint swap iref_rc vss sg13_hv_nmos w=2u l=0.5u
+XXC2 icmp swap iref_ri vss sg13_hv_nmos w=2u l=0.5u
+* window into rn, first search: g_int_n = not (intb or swap)
 XNintn g_int_n swap vss vss sg13_hv_nmos w=0.5u l=0.5u
-XPintn g_int_n swap intnm vdd sg13_hv_pmos w=2u l=0.5u
+XPintn intnm intb vdd vdd sg13_hv_pmos w=2u l=0.5u
 * window into rp, second search
 XNintpa g_int_p intb vss vss sg13_hv_nmos w=0.5u l=0.5u
 XNintpb g_int_p swapb vss vss sg13_hv_nmos w=0.5u l=0.5u
 XPintpa intpm intb vdd vdd sg13_hv_pmos w=2u l=0.5u
 XPintpb g_int_p swapb intpm vdd sg13_hv_pmos w=2u l=0.5u
-* dump of the integrated copy outside the window
-XNidmpc g_dump_ri swap vss vss sg13_hv_nmos w=0.5u l=0.5u
-XPidmpc g_dump_ri swap idmpm2 vdd sg13_hv_pmos w=2u l=0.5u
-XNdrca g_dump_rc rep_int vss vss sg13_hv_nmos w=0.5u l=0.5u
-XNdrcb g_dump_rc calb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XNdrcc g_dump_rc swapb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XPdrca drcm1 rep_int vdd vdd sg13_hv_pmos w=2u l=0.5u
-XPdrcb drcm2 calb drcm1 vdd sg13_hv_pmos w=2u l=0.5u
-XPdrcc g_dump_rc swapb drcm2 vdd sg13_hv_pmos w=2u l=0.5u
+XSI3 rp g_int_p iint vss sg13_hv_nmos w=2u l=0.5u
 * quad outputs to the comparator in both searches
 XNcong g_conn conb vss vss sg13_hv_nmos w=0.5u l=0.5u
 XPcong g_conn conb vdd vdd sg13_hv_pmos w=1u l=0.5u
-* dump of the compared copy outside the compare
-XNdcra g_rdump_rc rep_conn vss vss sg13_hv_nmos w=0.5u l=0.5u
-XNdcrb g_rdump_rc calb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XNdcrc g_rdump_rc swap vss vss sg13_hv_nmos w=0.5u l=0.5u
-XPdcra dcrm1 rep_conn vdd vdd sg13_hv_pmos w=2u l=0.5u
-XPdcrb dcrm2 calb dcrm1 vdd sg13_hv_pmos w=2u l=0.5u
-XPdcrc g_rdump_rc swap dcrm2 vdd sg13_hv_pmos w=2u l=0.5u
-XNdcia g_rdump_ri rep_conn vss vss sg13_hv_nmos w=0.5u l=0.5u
-XNdcib g_rdump_ri calb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XNdcic g_rdump_ri swapb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XPdcia dcim1 rep_conn vdd vdd sg13_hv_pmos w=2u l=0.5u
-XPdcib dcim2 calb dcim1 vdd sg13_hv_pmos w=2u l=0.5u
-XPdcic g_rdump_ri swapb dcim2 vdd sg13_hv_pmos w=2u l=0.5u
-* switches, as their first-search twins
-XSI3 rp g_int_p iref_rc vss sg13_hv_nmos w=2u l=0.5u
-XSI4 dmp g_dump_rc iref_rc vss sg13_hv_nmos w=2u l=0.5u
-XCR4 vdd g_rdump_ri iref_ri vss sg13_hv_nmos w=2u l=0.5u
 .ends rontemp_replica
