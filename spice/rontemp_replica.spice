@@ -10,8 +10,8 @@ XNinta intb rep_int intm vss sg13_hv_nmos w=1u l=0.5u
 XNintb intm cal_en vss vss sg13_hv_nmos w=1u l=0.5u
 XPinta intb rep_int vdd vdd sg13_hv_pmos w=1u l=0.5u
 XPintb intb cal_en vdd vdd sg13_hv_pmos w=1u l=0.5u
-XNintg g_int intb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XPintg g_int intb vdd vdd sg13_hv_pmos w=1u l=0.5u
+XNintg g_int_n intb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XPintg g_int_n swap intnm vdd sg13_hv_pmos w=2u l=0.5u
 XNidmpa g_idump rep_int vss vss sg13_hv_nmos w=0.5u l=0.5u
 XNidmpb g_idump calb vss vss sg13_hv_nmos w=0.5u l=0.5u
 XPidmpa idmpm rep_int vdd vdd sg13_hv_pmos w=2u l=0.5u
@@ -35,9 +35,10 @@ XPqdmpb g_qdump calb qdmpm vdd sg13_hv_pmos w=2u l=0.5u
 
 * INTEGRATION WINDOW
 * Outside the window the sink is dumped into dmp, held at the common mode, so that the sink's
-* drain does not move when the window opens and brings no charge into rn.
-XSI1 rn g_int iref_ri vss sg13_hv_nmos w=2u l=0.5u
-XSI2 dmp g_idump iref_ri vss sg13_hv_nmos w=2u l=0.5u
+* drain does not move when the window opens and brings no charge into the integrator. The
+* second search integrates into rp (SECOND SEARCH below).
+XSI1 rn g_int_n iint vss sg13_hv_nmos w=2u l=0.5u
+XSI2 dmp g_idump iint vss sg13_hv_nmos w=2u l=0.5u
 
 * DUMP NODE
 * XFD follows fg down by the Vgs that XFB has at the same density, so dmp sits at ibr, the
@@ -50,10 +51,12 @@ XFO fg calb vss vss sg13_hv_nmos w=0.5u l=0.5u  ; holds fg low after calibration
 
 * CAPACITORS
 * As in the main integrators, one instance for each part. The fixed part is half a trim step
-* (21.7 fF) below the main integrators' and a further 38 fF below for the replica's own loads
-* (common-mode sinks, window path, load stand-ins), set from the replica bench at tt.
-XCP rp vss cap_cmim w=36.33u l=36.33u         ; 1.986 pF
-XCN rn vss cap_cmim w=36.33u l=36.33u
+* (21.7 fF) below the main integrators' and a further 88 fF below for the replica's own loads
+* (common-mode sinks, window path, load stand-ins, and the I_ref/2 copy's drain, wire and
+* crossing switches, which follow the node while the window is open), set from the replica
+* bench at tt.
+XCP rp vss cap_cmim w=35.87u l=35.87u         ; 1.936 pF
+XCN rn vss cap_cmim w=35.87u l=35.87u
 
 * TRIM ARRAY
 XTP0 rp bp0 cap_cmim w=5.325u l=5.325u        ; 43.4 fF
@@ -157,14 +160,39 @@ XQDP qbd qdm vdd vdd sg13_hv_pmos w=2u l=4u
 XQDO qbd calb vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * COMPARATOR CONNECTION
-* Gain too high must give bit 1, so qn and the reference go to cn and cp; swap reverses both.
-XCQ1 cn g_str qn vss sg13_hv_nmos w=4u l=0.5u
-XCQ2 cp g_str qp vss sg13_hv_nmos w=4u l=0.5u
-XCR1 cp g_str iref_rc vss sg13_hv_nmos w=2u l=0.5u
-XCQ3 cp g_swp qn vss sg13_hv_nmos w=4u l=0.5u
-XCQ4 cn g_swp qp vss sg13_hv_nmos w=4u l=0.5u
-XCR2 cn g_swp iref_rc vss sg13_hv_nmos w=2u l=0.5u
+* Gain too high must give bit 1, so qn goes to cn and the first search's reference to cp. In the
+* second search rp falls instead of rn, so the quad outputs keep their sides and the reference
+* goes to cn; that search reads bit 1 as gain too low.
+XCQ1 cn g_conn qn vss sg13_hv_nmos w=4u l=0.5u
+XCQ2 cp g_conn qp vss sg13_hv_nmos w=4u l=0.5u
+XCR1 cp g_str icmp vss sg13_hv_nmos w=2u l=0.5u
+XCQ3 cp vss qn vss sg13_hv_nmos w=4u l=0.5u      ; off, keeps each input's load as before
+XCQ4 cn vss qp vss sg13_hv_nmos w=4u l=0.5u
+XCR2 cn g_swp icmp vss sg13_hv_nmos w=2u l=0.5u
 XCQ5 vdd g_qdump qn vss sg13_hv_nmos w=4u l=0.5u
 XCQ6 vdd g_qdump qp vss sg13_hv_nmos w=4u l=0.5u
-XCR3 vdd g_qdump iref_rc vss sg13_hv_nmos w=2u l=0.5u
+XCR3 vdd g_qdump icmp vss sg13_hv_nmos w=2u l=0.5u
+
+* SECOND SEARCH
+* The second search swaps the two I_ref/2 copies at the inputs and integrates into rp. The copy
+* ratio, the quad cell's offset and the comparator's offset then change sign between the two
+* searches and drop out of their mean. These devices come last so that every device above keeps
+* its mismatch draw.
+* copy crossing, static during each search
+XXI1 iint swapb iref_ri vss sg13_hv_nmos w=2u l=0.5u
+XXC1 icmp swapb iref_rc vss sg13_hv_nmos w=2u l=0.5u
+XXI2 iint swap iref_rc vss sg13_hv_nmos w=2u l=0.5u
+XXC2 icmp swap iref_ri vss sg13_hv_nmos w=2u l=0.5u
+* window into rn, first search: g_int_n = not (intb or swap)
+XNintn g_int_n swap vss vss sg13_hv_nmos w=0.5u l=0.5u
+XPintn intnm intb vdd vdd sg13_hv_pmos w=2u l=0.5u
+* window into rp, second search
+XNintpa g_int_p intb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XNintpb g_int_p swapb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XPintpa intpm intb vdd vdd sg13_hv_pmos w=2u l=0.5u
+XPintpb g_int_p swapb intpm vdd sg13_hv_pmos w=2u l=0.5u
+XSI3 rp g_int_p iint vss sg13_hv_nmos w=2u l=0.5u
+* quad outputs to the comparator in both searches
+XNcong g_conn conb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XPcong g_conn conb vdd vdd sg13_hv_pmos w=1u l=0.5u
 .ends rontemp_replica
