@@ -73,11 +73,19 @@ same run, so the decks keep reltol 1e-4.
 CI
 --
 
-CI runs 14 modulator runs, the decision bench at 3 corners with 8 seeds (each run with two
-duties), 3 system runs of about 540 clocks, 27 calibration runs of about 110 clocks, the short
-benches, the logic benches, the flow and the planted faults. .ci/run on a clean clone of 8577c60 took 52.2 minutes on 8 cores and
-405 core-minutes (user and system time from GNU time around .ci/run), within the 60 minutes and
-over the 240 core-minutes aimed at. Every system run and every nominal calibration run finished;
-the modulator took 218 to 230 timepoints and 0.76 to 0.94 s of CPU a clock, and the system deck
-301 to 314 timepoints a clock while calibrating and 315 to 326 while converting, at 3.4 to 3.6 s
-a clock. A host half as fast would take about 105 minutes, inside CI's limit but over the 60.
+CI runs 19 modulator runs (both held ratios at three corners, four mismatch samples of each at tt
+and the three unround ratios of density_spread), the decision bench at 3 corners with 8 seeds (each
+run with two duties), 3 system runs of about 540 clocks, 27 calibration runs of about 110 clocks,
+the short benches, the logic benches, the flow and the planted faults. .ci/run on a clean clone of
+d066685 took 59.6 minutes on 8 cores and 446 core-minutes (user and system time from GNU time
+around .ci/run), just within the 60 minutes and over the 240 core-minutes aimed at. Every
+modulator run, every system run and every nominal calibration run finished. Four calibration
+mismatch samples stopped (transient-nan in the open list), two of them in the search.
+
+The comparator's fix for the modulator stop (54 fF on clk_b, doc/failures/modulator-timestep-too-
+small.md) added about 4 % of timepoints, and the switch gates in one stage took about 4 % away
+(doc/failures/comparator-timepoints.md). In that run the modulator took 222 to 228 timepoints and
+0.71 to 0.80 s of CPU a clock, and the system deck 325 to 339 timepoints a clock while calibrating
+and 332 to 346 while converting, at 3.5 to 3.8 s a clock. The whole circuit's count rose from about
+315 to about 340 a clock, which is the replica and front end changes of the same tree as well as
+the comparator's. A host half as fast would take about 120 minutes, at CI's limit.

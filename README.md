@@ -36,34 +36,35 @@ pins run from the 1.2 V core supply.
 
 Each figure names the run that made it. Every circuit figure comes from the schematic (no cell is
 drawn yet, and the model serves only the logic bench and the weight study so far). "CI" is .ci/run
-on a clean clone of 8577c60, whose cells and benches are those of this tree: 52.2 minutes on 8
-cores and 405 core-minutes, SIGNOFF OPEN with 18 of 24 rows met. What is not met or not measured
+on a clean clone of d066685, whose cells and benches are those of this tree: 59.6 minutes on 8
+cores and 446 core-minutes, SIGNOFF OPEN with 20 of 25 rows met. What is not met or not measured
 stands in signoff/pending with its reason.
 
 | row (specification) | limit | figure | source | run |
 |---|---|---|---|---|
-| density error at +0.25 / -0.25 | at most 1 %FS | 0.065 / 0.0675 (tt), 0.0675 / 0.07 (ss_cold), 0.0775 / 0.0875 (ff_hot) %FS | schematic | CI |
-| density error, 4 mismatch seeds at tt | at most 1 %FS | 0.1575 to 0.9725 %FS over seven finished runs; seed 2 at +0.25 stopped on "timestep too small" at 5.13 us | schematic | CI |
-| rms swing of V1 / V2 at -0.25, tt | (printed) | 0.143 / 0.121 V | schematic | CI |
-| whole circuit, conversion after calibration | at most 1 %FS | 0.018 (tt), 0.078 (ss_cold), 0.034 (ff_hot) %FS over 400 clocks | schematic and logic | CI |
-| supply current while converting, tt | at most 320 uA | 202.1 uA | schematic and logic | CI |
+| density error at +0.25 / -0.25 | at most 1 %FS | 0.09 / 0.05 (tt), 0.0875 / 0.0575 (ss_cold), 0.1 / 0.07 (ff_hot) %FS | schematic | CI |
+| density error, 4 mismatch seeds at tt | at most 1 %FS | 0.0975 to 0.8775 %FS, all 8 runs finished | schematic | CI |
+| density error at -0.1937, 0.0619 and 0.1843, tt (own row) | at most 1 %FS | 0.035, 0.035, 0.0725 %FS | schematic | CI |
+| rms swing of V1 / V2 at -0.25, tt | (printed) | 0.146 / 0.130 V | schematic | CI |
+| whole circuit, conversion after calibration | at most 1 %FS | 0.002 (tt), 0.088 (ss_cold), 0.044 (ff_hot) %FS over 400 clocks | schematic and logic | CI |
+| supply current while converting, tt | at most 320 uA | 204.9 uA | schematic and logic | CI |
 | calibration cycles from reset release | at most 80 | 64.6 at each corner | schematic and logic | CI |
-| integrator gain error after calibration, 8 seeds at each corner | within 5 % | 1.03 (ff_hot), 3.02 (tt), 3.78 (ss_cold) % without mismatch; 0.53 to 8.01 % over the 19 seeds that finished, 5 seeds stopped in the supply ramp | schematic and logic | CI |
-| retiming flip-flop's setup margin at 60 % duty, whole circuit (own figure) | (printed) | 11.97 (tt), 11.54 (ss_cold), 13.34 (ff_hot) ns | schematic and logic | CI |
-| decision time from the falling edge at 0.2 uA beyond offset, replica's load, 40 and 60 % duty, 8 seeds at each corner | at most 31 ns | 7.04 to 10.29 ns | schematic | CI |
-| setup margin at 60 % duty, decision bench, 8 seeds at each corner (own row) | at least 0 | 14.43 ns and more | schematic | CI |
+| integrator gain error after calibration, 8 seeds at each corner | within 5 % | 1.75 (tt), 0.81 (ss_cold), 2.01 (ff_hot) % without mismatch; 0.25 to 6.87 % over the 19 seeds that gave a value (5.20 and 6.87 % at ff_hot seeds 4 and 7); 4 seeds stopped and 1 was misread | schematic and logic | CI |
+| retiming flip-flop's setup margin at 60 % duty, whole circuit (own figure) | (printed) | 9.08 (tt), 8.31 (ss_cold), 4.59 (ff_hot) ns | schematic and logic | CI |
+| decision time from the falling edge at 0.2 uA beyond offset, replica's load, 40 and 60 % duty, 8 seeds at each corner | at most 31 ns | 7.53 to 10.87 ns | schematic | CI |
+| setup margin at 60 % duty, decision bench, 8 seeds at each corner (own row) | at least 0 | 13.80 to 17.01 ns | schematic | CI |
 | comparator offset with the replica's load, 8 seeds at each corner | (reported) | -0.705 to +0.525 uA, -10.1 to +7.5 trim codes | schematic | CI |
-| smallest phase margin (front end and common-mode loops) | at least 45 deg | 58.5 to 62.6 deg over the three corners | schematic | CI |
-| front end start-up | at most 10 us | 2.61 to 3.71 us over the three corners | schematic | CI |
-| largest npn13G2 collector-emitter voltage, tt | 1.5 V | 0.75 V | schematic | CI |
+| smallest phase margin (front end and common-mode loops) | at least 45 deg | 57.2 to 60.3 deg over the three corners | schematic | CI |
+| front end start-up | at most 10 us | 1.99 to 2.89 us over the three corners | schematic | CI |
+| largest npn13G2 collector-emitter voltage, tt | 1.5 V | 0.73 V | schematic | CI |
 | unit gm drift over -40 to 125 C (own row, printed) | | 0.46 to 0.50 % over the three corners | schematic | CI |
-| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 0.365 to 0.414 % over the three corners | schematic | CI |
+| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 0.364 to 0.413 % over the three corners | schematic | CI |
 | trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 3.43 to 27.96 over the three corners | schematic | CI |
-| replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0068 to 1.0122 over the three corners | schematic | CI |
+| replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0065 to 1.0115 over the three corners | schematic | CI |
 | calibration logic bench around the loop model, 40 and 60 % duty | 0 failures | 0 | model and logic | CI |
 | calibration logic bench, codes 2 and 29 with 0.4 uA of offset (own row) | 0 failures | 8 | model and logic | CI |
 | outputs of the calibration logic unknown after reset | 0 | 0 of 14 | logic | CI |
-| worst setup / hold slack of the calibration logic, routed, slow and fast corners with a 5 % derate | at least 0 | 5.858 / 0.258 ns | logic | CI |
+| worst setup / hold slack of the calibration logic, routed, slow and fast corners with a 5 % derate | at least 0 | 5.857 / 0.257 ns | logic | CI |
 | routing violations of the calibration logic | 0 | 0 | logic | CI |
 
 The front end's own ratio d = (I_P - I_C)/(I_P + I_C) runs from -0.209 at -40 C through -0.029
@@ -84,6 +85,12 @@ that moves after the replica reset gives a wrong comparison. A comparison with n
 decides at random from a fixed seed. The parameters are the plan's nominal values and the tt values
 of the integrator and replica cells. The front end, noise, compression and the corners' parameters
 are not in it yet.
+
+The logic holds cal_en high from reset, so the replica's bias and common-mode loop have settled
+before the first trial. The second search swaps which I_ref/2 copy the replica integrates and
+which one the comparator sees, and the replica's integrating node with it, so the ratio of the
+two copies and the replica's quad-cell offset cancel in the mean of the two codes together with
+the comparator's offset (doc/failures/calibration-gain-mismatch.md).
 
 The logic bench (benches/cal_bench.sv) runs rontemp_cal around the model in these cases, each at
 40 % and 60 % clock duty:
@@ -127,7 +134,7 @@ the comparator's weights (about 12 uA more); the measured total is the system de
 | feedback switch | 15 uA | 5.2 uA plus 5 uA of bias (decision bench at tt) | met |
 | replica | 20 uA, off while converting | 0.1 uA while converting; about 65 uA while calibrating | over while calibrating (its quad cell and integrator run at full bias) |
 | level shifters | 5 uA | 6.2 uA | 24 % over, switching current of the clock path |
-| total | 155 uA planned, 320 uA limit | 202.1 uA (system deck at tt, CI of 8577c60; the rows above are from the earlier run) | within the limit |
+| total | 155 uA planned, 320 uA limit | 204.9 uA (system deck at tt, CI of d066685; the rows above are from the earlier run) | within the limit |
 
 ## Set-up
 
