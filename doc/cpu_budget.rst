@@ -82,10 +82,10 @@ around .ci/run), just within the 60 minutes and over the 240 core-minutes aimed 
 modulator run, every system run and every nominal calibration run finished. Four calibration
 mismatch samples stopped (transient-nan in the open list), two of them in the search.
 
-The comparator's fix for the modulator stop (54 fF on clk_b, doc/failures/modulator-timestep-too-
-small.md) added about 4 % of timepoints, and the switch gates in one stage took about 4 % away
+The comparator's fix for the modulator stop (54 fF on clk_b,
+doc/failures/modulator-timestep-too-small.md) added about 4 % of timepoints, and the switch gates in one stage took about 4 % away
 (doc/failures/comparator-timepoints.md). In that run the modulator took 222 to 228 timepoints and
 0.71 to 0.80 s of CPU a clock, and the system deck 325 to 339 timepoints a clock while calibrating
 and 332 to 346 while converting, at 3.5 to 3.8 s a clock. The whole circuit's count rose from about
-315 to about 340 a clock, which is the replica and front end changes of the same tree as well as
-the comparator's. A host half as fast would take about 120 minutes, at CI's limit.
+315 to about 340 a clock. The same tree also changed the replica and the front end's start-up, and
+we have not separated the shares. A host half as fast would take about 120 minutes, at CI's limit.
