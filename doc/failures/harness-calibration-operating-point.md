@@ -49,3 +49,9 @@ the kit's rppd cells report "V(i1,c) voltage is greater than specified by vmax" 
 iterations, so the iterates run away in the PSP devices of the rest of the circuit before any
 homotopy starts. Three more attempts did not find an operating point, so the deck keeps the
 supply ramp.
+
+ngspice's transient operating point (`optran 1 0 0 10n 6u 1u`, supplies ramped over 1 us and held
+to 6 us, with the same hold) gave a settled front end at tt (vgp 1.9208 V, all 9 runs of nominal
+and samples 1 to 8 converged, calibration codes 15 and 12 as from the ramp), but at ss_cold 4 of
+8 samples failed, two in the transient operating point itself and two at the first step after it.
+It is not used, and the hold stays out of the harness.
