@@ -337,8 +337,8 @@ def integrator_gain(time, clock, v1, v2, decision, supply, released):
     return gamma * CLOCK_PERIOD * alpha / beta, alpha, beta
 
 
-# The calibration deck starts from a transient operating point, so the front end must have
-# settled before the release.
+# Calibration must not start while the front end is still starting (the deck releases rst_n
+# after the start-up time), so its reference current at the release must be its final one.
 FRONTEND_DRIFT_PCT = 0.5
 DRIFT_CLOCKS = 4
 
