@@ -5,17 +5,34 @@ rontemp whole from a supply ramp through calibration, then the integrator gain c
 
 * The whole circuit finds no operating point with the supplies up
 * (doc/failures/harness-calibration-operating-point.md), so this deck also
-* starts from a supply ramp, and rst_n is held until vdd has been up for the
-* start-up time.
-.param tramp=2u tstartup=10u
-.param trelease={tramp+tstartup}
+* starts from supply ramps, and rst_n is held until vdd has been up for the
+* start-up time. The system deck ramps both supplies together; this one brings
+* vdd_dig up first, as a core supply that is up before the analog supply,
+* so that the level shifter's latches are driven by the logic's reset state
+* while vdd rises and none of them is written as vdd_dig crosses the NMOS
+* threshold (doc/failures/dacswitch-ramp-divergence.md).
+.param tdig=1u tramp=2u tstartup=10u
+.param trelease={tdig+tramp+tstartup}
 
 * SUPPLIES
 * Ramps from zero, behind the package and supply-line resistance.
-vsup vsup 0 pwl(0 0 {tramp} {vdd})
-rsup vsup vdd 2
-vsupd vsupd 0 pwl(0 0 {tramp} {vdd_dig})
+vsupd vsupd 0 pwl(0 0 {tdig} {vdd_dig})
 rsupd vsupd vdd_dig 2
+vsup vsup 0 pwl(0 0 {tdig} 0 {tdig+tramp} {vdd})
+rsup vsup vdd 2
+
+* TIMEPOINT GRID
+* While vdd rises from about 0.4 to 2.5 V, where the latches that no input
+* drives (flip-flops with the clock stopped, the comparator's RS latch) resolve,
+* the corners of a pulse train that drives only its own resistor are
+* breakpoints every 2 ns, and after each the step starts at a tenth of that, so
+* no step there exceeds about 0.8 ns. Such a latch resolves as slowly as the
+* supply rises; in a step of 5 ns its Newton matrix goes near singular (its gain
+* exceeds C/h), the kit's MOS model has no voltage limiting, and the run stopped
+* on "timestep too small" (doc/failures/dacswitch-ramp-divergence.md).
+.param tgrid_on={tdig+0.12*tramp} tgrid_off={tdig+0.75*tramp}
+vgrid grid 0 pulse(0 1 {tgrid_on} 2n 2n 2n 8n {ceil((tgrid_off-tgrid_on)/8e-9)})
+rgrid grid 0 1meg
 
 .include benches/rontemp_harness.spice
 
@@ -30,8 +47,9 @@ save v(clk_pin) v(rst_pin) v(cal_done) v(xtop.clk) v(xtop.d) v(xtop.xmod.xcmp.q)
 + v(xtop.i1p) v(xtop.i1n) v(xtop.xmod.i2p) v(xtop.xmod.i2n)
 + @n.xtop.xfe.xr1.nr1[ibody] @n.xtop.xfe.xr2.nr1[ibody]
 * trelease + 66 calibration clocks + 40 converting clocks for the gain check
-* The step is capped at 5 ns rather than the 1 ns output step: the start-up is
-* quiet for 11 us, and every clock edge is a breakpoint of the sources.
+* The step is capped at 5 ns rather than the 1 ns output step (1 ns over the
+* supply ramp, from the grid above): the rest of the start-up is
+* quiet, and every clock edge is a breakpoint of the sources.
 * CPU and timepoints are read at the ends of the start-up, of the calibration
 * and of the settling after it.
 let t_release = trelease

@@ -14,18 +14,25 @@
 * CLOCK
 * One digital clock steps the logic and drives the clk pin through a 500 Ohm
 * driver with 1 ns edges. Its falling edges are at whole clocks and its rising
-* edges duty*tclk before them. The clock is gated on 4 clocks before the
+* edges duty*tclk before them. The clock runs from 4 clocks before the
 * release, which load the retiming flip-flops with the logic's reset state:
 * the front end's start-up does not use the clock, and clocking the idle
-* modulator costs as much as a converting clock.
+* modulator costs as much as a converting clock. Until then the clock is
+* stopped high, so the comparator's first stage sits in reset through the
+* supply ramp; stopped low, the released first stage split as slowly as the
+* supplies and currents came up and drove the detectors, the latch and the
+* flip-flops just as slowly (doc/failures/dacswitch-ramp-divergence.md). The
+* pin driver sits in the vdd_dig domain, so its high level is vdd_dig.
 aclock_osc 0 lclk_free clock_osc
 .model clock_osc d_osc cntl_array=[0 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle={duty} init_phase=0
 + rise_delay=1p fall_delay=1p
 vclk_en clk_ens 0 pwl(0 0 {trelease-3.75*tclk} 0 {trelease-3.75*tclk+1n} {vdd_dig})
 aclock_en [clk_ens] [lclk_en] bridge_in
-aclock_gate [lclk_free lclk_en] lclk clock_gate
-.model clock_gate d_and rise_delay=1p fall_delay=1p
-aclock_pin [lclk] [clks] bridge_out
+aclock_gate [lclk_free ~lclk_en] lclk clock_gate
+.model clock_gate d_or rise_delay=1p fall_delay=1p
+aclock_pin [lclk] [clk_unit] bridge_unit
+.model bridge_unit dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
+bclk clks 0 v=v(clk_unit)*v(vdd_dig)
 rclk clks clk_pin 500
 
 * RESET PIN

@@ -14,6 +14,19 @@ rsup vsup vdd 2
 vsupd vsupd 0 pwl(0 0 {tramp} {vdd_dig})
 rsupd vsupd vdd_dig 2
 
+* TIMEPOINT GRID
+* While vdd rises from about 0.4 to 2.5 V, where the latches that no input
+* drives (flip-flops with the clock stopped, the comparator's RS latch) resolve,
+* the corners of a pulse train that drives only its own resistor are
+* breakpoints every 2 ns, and after each the step starts at a tenth of that, so
+* no step there exceeds about 0.8 ns. Such a latch resolves as slowly as the
+* supply rises; in a step of 5 ns its Newton matrix goes near singular (its gain
+* exceeds C/h), the kit's MOS model has no voltage limiting, and the run stopped
+* on "timestep too small" (doc/failures/dacswitch-ramp-divergence.md).
+.param tgrid_on={0.12*tramp} tgrid_off={0.75*tramp}
+vgrid grid 0 pulse(0 1 {tgrid_on} 2n 2n 2n 8n {ceil((tgrid_off-tgrid_on)/8e-9)})
+rgrid grid 0 1meg
+
 .include benches/rontemp_harness.spice
 
 .control
@@ -27,8 +40,9 @@ save v(clk_pin) v(rst_pin) v(cal_done) v(xtop.clk) v(xtop.d) v(xtop.xmod.xcmp.q)
 + v(xtop.i1p) v(xtop.i1n) v(xtop.xmod.i2p) v(xtop.xmod.i2n)
 + @n.xtop.xfe.xr1.nr1[ibody] @n.xtop.xfe.xr2.nr1[ibody]
 * trelease + 66 calibration clocks + 24 settling clocks + 400 converting clocks
-* The step is capped at 5 ns rather than the 1 ns output step: the start-up is
-* quiet for 11 us, and every clock edge is a breakpoint of the sources.
+* The step is capped at 5 ns rather than the 1 ns output step (1 ns over the
+* supply ramp, from the grid above): the rest of the start-up is
+* quiet, and every clock edge is a breakpoint of the sources.
 * CPU and timepoints are read at the ends of the start-up, of the calibration
 * and of the settling after it.
 let t_release = trelease

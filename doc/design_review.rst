@@ -209,7 +209,7 @@ simulated outside the project.
        reworks inside the scheme did not help.
      - high
      - Phases from the clock's two edges: the first stage is held in reset while clk is high and
-       released on the falling edge, amplitude detectors set an RS latch, which is the master of
+       released on the falling edge, differential detectors set an RS latch, which is the master of
        the retiming flip-flop, and two identical slaves give d and db on the rising edge. No timer
        or self-timed delay remains.
      - Timepoints and CPU a clock printed by the modulator, system and calibration decks; the
@@ -228,8 +228,9 @@ simulated outside the project.
    * - SR3
      - A second stage fired by the release edge would decide on its own offset.
      - high
-     - No delay-fired stage: NOR detectors whose threshold sits well below the first stage's reset
-       level fire only once the first stage has split.
+     - No delay-fired stage: differential detectors, each a PMOS with its source on the other side
+       of the first stage, fire only once the first stage has split by a threshold; a fall of
+       both sides fires neither (doc/failures/comparator-both-low.md).
      - decision.offset_ua over 8 seeds at every corner with the replica's load.
    * - SR4
      - Weights set for one sampling instant lose up to 5.5 dB of SQNR over 40 to 60 % duty.
@@ -263,5 +264,7 @@ simulated outside the project.
      - CI must finish every run within 60 minutes on 8 cores, aiming at 240 core-minutes; the
        calibration deck was to start from an operating point with rst_n low.
      - The CI log's wall and CPU time (doc/cpu_budget.rst). The calibration deck's operating
-       point with the supplies up is not found yet and it keeps the supply ramp
-       (doc/failures/harness-calibration-operating-point.md).
+       point with the supplies up is not found yet, so it starts from supply ramps, vdd_dig
+       before vdd, with the clock stopped high and a 2 ns breakpoint grid over the ramp
+       (doc/failures/harness-calibration-operating-point.md,
+       doc/failures/dacswitch-ramp-divergence.md).

@@ -50,66 +50,84 @@ XCclk_b clk_b vss cap_cmim w=6u l=6u  $ 54 fF, slew of clk_b
 XMclk2p clk_i clk_b vdd vdd sg13_hv_pmos w=2u l=0.4u  $ reset switch, detectors and flip-flops
 XMclk2n clk_i clk_b vss vss sg13_hv_nmos w=1u l=0.45u
 
-* AMPLITUDE DETECTORS
-* The first stage rests near 1.2 V in reset, well above these inverters'
-* threshold of about 0.85 V, so a detector only fires once its side of the first
-* stage has fallen through its regeneration. The weak PMOS sets that threshold.
-* Its source is clk_b, which is low while clk is high, so there is no crowbar
-* current in reset and no stack node between two PMOS. Such a node floated
-* whenever clk was high and ran to 13 to 17 V in the Newton iterations of each
-* long step over the rising edge.
-XMdet_pp det_p first_p clk_b vdd sg13_hv_pmos w=0.5u l=2u  $ weak, low threshold
-XMdet_pn det_p first_p vss vss sg13_hv_nmos w=1u l=0.45u  $ strong against the weak PMOS
-XMdet_pk det_p clk_i vss vss sg13_hv_nmos w=0.5u l=0.45u  $ holds the detector low in reset
-XMdet_np det_n first_n clk_b vdd sg13_hv_pmos w=0.5u l=2u
-XMdet_nn det_n first_n vss vss sg13_hv_nmos w=1u l=0.45u
-XMdet_nk det_n clk_i vss vss sg13_hv_nmos w=0.5u l=0.45u
+* DIFFERENTIAL DETECTORS
+* A detector fires only on the side that has fallen while the other stays up:
+* its PMOS takes its source and body from the other side of the first stage
+* and its gate from its own side, so it conducts only when the two sides are
+* more than a threshold apart, and a fall of both sides fires neither. When the
+* mirrors' current falls, as when the replica's share of the common mode
+* leaves cp and cn, the first stage rests near 0.7 V in reset; inverter
+* detectors with a threshold of 0.85 V then both fired at the release, the RS
+* latch took q = qb = 0, and the detectors followed the first stage's slow
+* common-mode recovery through their gain, which stopped calibration runs on
+* "timestep too small". The firing detector fills from the high side's charge
+* within a fraction of a nanosecond, up to the level of that side. Each PMOS
+* sits in its own n-well: with the body at vdd its threshold rose by the body
+* effect, the detector then rose only as fast as the high side's copy current
+* lifted it, and that slow edge into the latch stopped a decision bench run.
+XMdet_pp det_p first_p first_n first_n sg13_hv_pmos w=1u l=0.4u  $ minimum length, no body effect
+XMdet_pn det_p first_p vss vss sg13_hv_nmos w=0.5u l=0.45u  $ clears the detector when its side is high
+XMdet_pk det_p clk_i vss vss sg13_hv_nmos w=1u l=0.45u  $ clears it in reset, before the reset lowers the well
+XMdet_np det_n first_n first_p first_p sg13_hv_pmos w=1u l=0.4u
+XMdet_nn det_n first_n vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMdet_nk det_n clk_i vss vss sg13_hv_nmos w=1u l=0.45u
+
+* LOW-THRESHOLD INVERTERS
+* A detector rises only to the high side's level, near 1.2 V at the release, so
+* each drives an inverter whose weak PMOS sets its threshold near 0.7 V; the
+* inverter's output falls within the detector's fast rise and gives the latch
+* a full swing. The weak PMOS draws a few uA only while its detector is high.
+XMset_p set_b det_p vdd vdd sg13_hv_pmos w=0.3u l=3u  $ weak, low threshold, little crowbar current
+XMset_n set_b det_p vss vss sg13_hv_nmos w=1u l=0.45u
+XMrst_p rst_b det_n vdd vdd sg13_hv_pmos w=0.3u l=3u
+XMrst_n rst_b det_n vss vss sg13_hv_nmos w=1u l=0.45u
 
 * RS LATCH
-* NOR pair. det_p sets q (first_p fell, so cn sinks more), det_n clears it.
-XMrs_qpa q_top det_n vdd vdd sg13_hv_pmos w=2u l=0.4u
-XMrs_qpb q qb q_top vdd sg13_hv_pmos w=2u l=0.4u
-XMrs_qna q det_n vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMrs_qnb q qb vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMrs_qbpa qb_top det_p vdd vdd sg13_hv_pmos w=2u l=0.4u
-XMrs_qbpb qb q qb_top vdd sg13_hv_pmos w=2u l=0.4u
-XMrs_qbna qb det_p vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMrs_qbnb qb q vss vss sg13_hv_nmos w=0.5u l=0.45u
+* NAND pair with active-low inputs. det_p sets q (first_p fell, so cn sinks
+* more), det_n clears it; in reset both inputs are high and the latch holds.
+XMrs_qpa q set_b vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMrs_qpb q qb vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMrs_qna q set_b q_mid vss sg13_hv_nmos w=1u l=0.45u
+XMrs_qnb q_mid qb vss vss sg13_hv_nmos w=1u l=0.45u
+XMrs_qbpa qb rst_b vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMrs_qbpb qb q vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMrs_qbna qb rst_b qb_mid vss sg13_hv_nmos w=1u l=0.45u
+XMrs_qbnb qb_mid q vss vss sg13_hv_nmos w=1u l=0.45u
 
 * RETIMING
 * The RS latch is the master of the retiming flip-flop: it follows the first
 * stage while clk is low and holds while clk is high, when both detectors are
 * held low. Two identical slave latches, open while clk is high, take q and qb
 * on the rising edge, so d and db leave the clock through equal paths and loads.
-* Each slave takes its master node through a clocked inverter, so the RS latch
-* sees only gates. A transmission gate there met the slave's keeper while both
-* were on and kicked q or qb by 0.6 V at every change of d, which stopped a
-* mismatch run on "timestep too small".
+* Each slave takes its master node through an inverter, so the RS latch sees
+* only gates, and then a transmission gate that is on while clk is high. Its
+* keeper is a second transmission gate, on while clk is low, from an inverter
+* of d, so the two never fight and every node is driven by an inverter through
+* at most one gate. Clocked inverters here left a node between two series
+* devices that floated whenever both were off; at the supply ramp and at the
+* decision bench's power-up such nodes were found above vdd, and the Newton
+* iterations of a long step could run them away.
 * from q to d
-XMret_ip ret_pi q vdd vdd sg13_hv_pmos w=1u l=0.4u  $ clocked inverter, q side
-XMret_icp ret_s1 clk_b ret_pi vdd sg13_hv_pmos w=1u l=0.4u  $ on while clk is high
-XMret_icn ret_s1 clk_i ret_ni vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_in ret_ni q vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_s1p ret_s2 ret_s1 vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMret_s1n ret_s2 ret_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_kp ret_pk ret_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ clocked keeper, weak
-XMret_kcp ret_s1 clk_i ret_pk vdd sg13_hv_pmos w=0.5u l=0.4u  $ on while clk is low
-XMret_kcn ret_s1 clk_b ret_nk vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_kn ret_nk ret_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMret_outp d ret_s1 vdd vdd sg13_hv_pmos w=4u l=0.4u  $ switch logic, down shifter and 200 um of wire
-XMret_outn d ret_s1 vss vss sg13_hv_nmos w=2u l=0.45u
+XMret_ap ret_a q vdd vdd sg13_hv_pmos w=1u l=0.4u  $ minimum, isolates q from the gate's charge
+XMret_an ret_a q vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMret_tn ret_a clk_i ret_s vss sg13_hv_nmos w=0.5u l=0.45u  $ input gate, on while clk is high
+XMret_tp ret_a clk_b ret_s vdd sg13_hv_pmos w=1u l=0.4u
+XMret_outp d ret_s vdd vdd sg13_hv_pmos w=4u l=0.4u  $ switch logic, down shifter and 200 um of wire
+XMret_outn d ret_s vss vss sg13_hv_nmos w=2u l=0.45u
+XMret_kp ret_k d vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ keeper inverter, small load on d
+XMret_kn ret_k d vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMret_kgn ret_k clk_b ret_s vss sg13_hv_nmos w=0.5u l=0.45u  $ keeper gate, on while clk is low
+XMret_kgp ret_k clk_i ret_s vdd sg13_hv_pmos w=0.5u l=0.4u
 * from qb to db, the same
-XMretb_ip retb_pi qb vdd vdd sg13_hv_pmos w=1u l=0.4u  $ clocked inverter, qb side
-XMretb_icp retb_s1 clk_b retb_pi vdd sg13_hv_pmos w=1u l=0.4u  $ on while clk is high
-XMretb_icn retb_s1 clk_i retb_ni vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_in retb_ni qb vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_s1p retb_s2 retb_s1 vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMretb_s1n retb_s2 retb_s1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_kp retb_pk retb_s2 vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ clocked keeper, weak
-XMretb_kcp retb_s1 clk_i retb_pk vdd sg13_hv_pmos w=0.5u l=0.4u  $ on while clk is low
-XMretb_kcn retb_s1 clk_b retb_nk vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_kn retb_nk retb_s2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-XMretb_outp db retb_s1 vdd vdd sg13_hv_pmos w=4u l=0.4u  $ switch logic, down shifter and 200 um of wire
-XMretb_outn db retb_s1 vss vss sg13_hv_nmos w=2u l=0.45u
+XMretb_ap retb_a qb vdd vdd sg13_hv_pmos w=1u l=0.4u  $ minimum, isolates qb from the gate's charge
+XMretb_an retb_a qb vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMretb_tn retb_a clk_i retb_s vss sg13_hv_nmos w=0.5u l=0.45u  $ input gate, on while clk is high
+XMretb_tp retb_a clk_b retb_s vdd sg13_hv_pmos w=1u l=0.4u
+XMretb_outp db retb_s vdd vdd sg13_hv_pmos w=4u l=0.4u  $ switch logic, down shifter and 200 um of wire
+XMretb_outn db retb_s vss vss sg13_hv_nmos w=2u l=0.45u
+XMretb_kp retb_k db vdd vdd sg13_hv_pmos w=0.5u l=0.4u  $ keeper inverter, small load on db
+XMretb_kn retb_k db vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMretb_kgn retb_k clk_b retb_s vss sg13_hv_nmos w=0.5u l=0.45u  $ keeper gate, on while clk is low
+XMretb_kgp retb_k clk_i retb_s vdd sg13_hv_pmos w=0.5u l=0.4u
 
 .ends rontemp_comparator

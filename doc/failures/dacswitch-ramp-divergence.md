@@ -75,3 +75,42 @@ inside a long step on the ramp, so a start chosen for its count on one set of ce
 deck keeps the 2 us ramp of the system deck and the port rule. What would remove the cause is
 a defined power-up state of the level shifter's latches and flip-flops and of the comparator's
 first stage, so that no bistable has to choose while vdd creeps.
+
+## Traced and mended
+
+Every run below is a scratch copy of a whole-circuit deck cut after its supply ramp (4 to 5 us),
+run by `signoff sim` over mismatch samples 1 to 8 at tt, ss_cold and ff_hot (24 runs a line,
+fewer where noted), with every node written out so that the nodes moving fastest before a stop
+could be read. The first line reproduces the stops of the CI of d066685 at the same times.
+
+| deck's start | comparator | stops |
+|---|---|---|
+| 2 us joint ramp, clock stopped low (CI of d066685) | inverter detectors, NOR latch | tt 4 at 0.552 us, ss_cold 1 at 0.764 us, as in CI |
+| the same | differential detectors, first cut | tt samples 1 and 2 of 3: the comparator's retiming slave, closed with the clock stopped low, resolved at 0.007 V/ns at vdd 0.89 V |
+| the same, rshunt=1e11 | the same | none of 4 at tt; ss_cold 1 of 4 (another sample than without it) |
+| the same, npn13G2 with selft=0 | the same | none of 2 at tt; ss_cold sample 2 at 1.18 us, the level shifter's masters written as vdd_dig crossed the NMOS threshold |
+| vdd_dig first (1 us), then vdd over 2 us, clock stopped low | the same | none at tt and ss_cold, ff_hot sample 5 at 3.01 us |
+| the same | as committed | tt 3 and 5, ss_cold 5, at vdd 0.93 to 1.18 V: the NAND latch, both inputs high, resolving |
+| the same, step cap 0.25 ns | as committed | tt 3 passes; tt 5 stops at 2.95 us, where the released first stage split as slowly as its currents came up and drove the detector, the latch and the slave input just as slowly |
+| vdd_dig first, clock stopped high at the logic's level (the pin high at t = 0) | as committed | 6 of 8 at ss_cold fail the transient operating point (a 1.08 V pin into an unpowered level shifter), 1 of 8 at tt |
+| vdd_dig first, clock stopped high, the pin's high level following vdd_dig | as committed | ss_cold 2 at 1.83 us: a level shifter master, closed while the clock is high, resolving at vdd 1.25 V |
+| the same, step cap 1 ns over the whole cut deck | as committed | none of 24 |
+| as committed: calibration deck (vdd_dig first) and system deck (joint ramp), clock stopped high, 2 ns breakpoint grid while vdd rises from about 0.4 to 2.5 V | as committed | none of 24 for each deck |
+
+What this shows: with no clock, every latch that no input drives (the flip-flops' keepers, the
+comparator's RS latch) resolves as slowly as the supply rises, and the stop comes in a long step
+while one of them passes its metastable point. We read this as the Newton matrix of that latch
+going near singular when its gain exceeds C/h for a step of several nanoseconds, with the kit's
+MOS model giving no voltage limiting to stop the iterates; steps below about 1 ns over the ramp
+removed every stop. The clock stopped low also left the comparator's first stage released, so
+it split as slowly as its bias came up and drove the whole decision chain slowly; stopped high,
+the first stage sits in reset.
+
+Fix: the harness stops the clock high until it starts 4 clocks before the release, its high level
+following vdd_dig like a pin driver in that domain; both whole-circuit decks take a breakpoint
+every 2 ns while vdd rises through about 0.4 to 2.5 V (each step starts at a tenth of the
+spacing after a breakpoint, so no step there exceeds about 0.8 ns), at about 2600 extra
+timepoints and 20 s of CPU a run; the calibration deck brings vdd_dig up before vdd, so that no
+level shifter latch is written as vdd_dig crosses the NMOS threshold. The system deck keeps the
+joint ramp. The operating point with rst_n low is still not found
+(doc/failures/harness-calibration-operating-point.md).

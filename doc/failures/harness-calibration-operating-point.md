@@ -55,3 +55,13 @@ to 6 us, with the same hold) gave a settled front end at tt (vgp 1.9208 V, all 9
 and samples 1 to 8 converged, calibration codes 15 and 12 as from the ramp), but at ss_cold 4 of
 8 samples failed, two in the transient operating point itself and two at the first step after it.
 It is not used, and the hold stays out of the harness.
+
+## Later reading
+
+The stops of the supply ramp were traced to latches that nothing drives resolving inside long
+steps (doc/failures/dacswitch-ramp-divergence.md). At a DC operating point with rst_n low every
+such latch (the level shifter's flip-flops with the clock stopped, the comparator's RS latch)
+sits at its metastable point in Newton's first guess, where its part of the matrix is singular,
+which fits the NaN on the first iteration. Node sets on every latch node were not tried. The deck
+starts from supply ramps, vdd_dig before vdd, with the clock stopped high and a 2 ns breakpoint
+grid over the ramp.
