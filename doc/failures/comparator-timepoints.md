@@ -100,3 +100,13 @@ Not met. The modulator takes 222.9 timepoints a clock at tt, ratio -0.25, with d
 copy of the nominal deck), against the budget of 70. The bench's pulse clock and the comparator's
 regeneration after the falling edge (52 accepted points a clock from 1 to 8.75 ns after it) are
 now the largest shares.
+
+## With the differential detectors
+
+The comparator of a374f24 (differential detectors, low-threshold inverters, NAND latch, slaves
+from transmission gates) takes 234.5 and 234.7 timepoints a clock at tt at +0.25 and -0.25 and
+236.7 to 238.5 at the three unround ratios (`signoff sim signoff/rontemp.toml modulator --corner
+tt --samples 0`, before CI), about 5 % more than the cell it replaces: each decision passes one
+more inverter. Attempt 3 repeated on this cell (27 fF on clk_b, scratch copy of the cells) gave
+226.9 at -0.25 with the density 0.0075 %FS from the committed cell's; not kept for the reason
+above.

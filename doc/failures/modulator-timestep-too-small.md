@@ -216,3 +216,17 @@ before, so the margin is much larger than before. The whole-circuit decks (calib
 system) have not been run with these cells, and the ramp divergence in the supply ramp
 (failure note "Whole circuit stops in the supply ramp at ss_cold with 0.4 um switch logic") is
 a separate fault.
+
+## The nominal run at ff_hot, +0.25, with the differential detectors
+
+In the CI of a374f24 the modulator deck at ff_hot, ratio +0.25, without mismatch, stopped at
+16.6039 us with "timestep too small ... trouble with node vdd", 10.3 ns after a falling edge. A
+copy of the run folder rerun by hand stopped at the same time. A copy run with the scratch PSP
+build that prints iterates beyond 8 V did not stop (that build's numerics differ slightly), but
+it printed iterates of 8 to 10 V, each recovered by a cut step, at 8 to 10 ns after falling
+edges in the RS latch, the slaves' input inverters and their transmission gates: the moment the
+first stage's split runs through the detector, the inverter and the latch within one step.
+The same copy with the step capped at 2.5 ns instead of 5 ns ran past the stop to 16.8 us with
+3 % more timepoints, so the modulator deck now caps the step at 2.5 ns; the accuracy check of
+doc/cpu_budget.rst was made between these two caps. Whether this removes such stops at every
+draw is only shown by the runs of CI.
