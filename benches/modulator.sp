@@ -75,13 +75,10 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(d) v(ratio) v(i1p) v(i1n) v(xm.i2p) v(xm.i2n) v(vdd)
 * trelease + nclk*tclk
-* The step is capped at 2.5 ns. At 5 ns the nominal run at ff_hot, +0.25, stopped on
-* "timestep too small" 10 ns after a falling edge, where the first stage's split reaches the
-* detectors, the latch and the slaves within one long step; at 2.5 ns it ran on, for about 3 %
-* more timepoints (doc/failures/modulator-timestep-too-small.md). Against the 5 ns cap at tt
-* the density moved by 0.0025 %FS and the rms swings of V1 and V2 by 0.7 and 1.3 %
-* (doc/cpu_budget.rst).
-tran 1n 28.5u 0 2.5n
+* The step is capped at 5 ns: against a 2.5 ns cap at tt the density moved by 0.0025 %FS and
+* the rms swings of V1 and V2 by 0.7 and 1.3 % (doc/cpu_budget.rst). Neither cap keeps every run
+* at ff_hot from "timestep too small" (doc/failures/modulator-timestep-too-small.md).
+tran 1n 28.5u 0 5n
 rusage trantime tranpoints
 let v1 = v(i1p) - v(i1n)
 let v2 = v(xm.i2p) - v(xm.i2n)

@@ -227,6 +227,12 @@ it printed iterates of 8 to 10 V, each recovered by a cut step, at 8 to 10 ns af
 edges in the RS latch, the slaves' input inverters and their transmission gates: the moment the
 first stage's split runs through the detector, the inverter and the latch within one step.
 The same copy with the step capped at 2.5 ns instead of 5 ns ran past the stop to 16.8 us with
-3 % more timepoints, so the modulator deck now caps the step at 2.5 ns; the accuracy check of
-doc/cpu_budget.rst was made between these two caps. Whether this removes such stops at every
-draw is only shown by the runs of CI.
+3 % more timepoints. In a CI run of 2797d51's cells with the deck at 2.5 ns (stopped by hand after
+the modulator runs, to make room for the run of record) the nominal run at ff_hot, -0.25, stopped
+instead, at 10.9182 us. So the smaller cap moves the stop and does not remove it; the deck keeps
+5 ns, and density_error stands in the open list for the ff_hot run that stops. What remains is
+the cause itself: a split of the first stage that grows from nearly nothing inside a long step and
+runs through the detector, the inverter and the latch at once. The next attempt is a first stage
+whose release is followed closely by the step control (for example a capacitance that sets its
+regeneration time, or a breakpoint grid over the decision window of each clock), checked at
+ff_hot over both ratios and the mismatch samples.
