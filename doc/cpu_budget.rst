@@ -89,3 +89,21 @@ doc/failures/modulator-timestep-too-small.md) added about 4 % of timepoints, and
 and 332 to 346 while converting, at 3.5 to 3.8 s a clock. The whole circuit's count rose from about
 315 to about 340 a clock. The same tree also changed the replica and the front end's start-up, and
 we have not separated the shares. A host half as fast would take about 120 minutes, at CI's limit.
+
+Differential detectors and the ramp grid
+----------------------------------------
+
+The comparator of a374f24 (differential detectors, low-threshold inverters, NAND latch, slaves
+from transmission gates) passes each decision through one more inverter. Before CI, on its cells:
+the modulator took 234.5 and 234.7 timepoints a clock at tt at +0.25 and -0.25 and 236.7 to 238.5
+at the unround ratios, 0.71 to 0.84 s a clock (``signoff sim signoff/rontemp.toml modulator
+--corner tt --samples 0``); the calibration deck at tt 348.5 timepoints a clock while calibrating
+and 356.3 while converting, and the system deck 339.7 and 350.9, at 3.6 to 4.2 s a clock. The
+start-up with the clock stopped rose from about 19 to 31 to 33 timepoints a clock, from the 2 ns
+breakpoint grid over the supply ramp (about 2600 timepoints and 20 s of CPU a run).
+
+.ci/run on a clean clone of a374f24 took 65.0 minutes on 8 cores and 480 core-minutes by GNU time
+(28676 s user, 97 s system); for part of that time up to four scratch runs of our own ran beside
+it, so the figure is high by an unknown share. Every system, calibration and decision run
+finished; the modulator's nominal run at ff_hot, +0.25, stopped. The 60 minutes of SR7 are
+missed, and a host half as fast would take about 130 minutes.

@@ -35,37 +35,39 @@ pins run from the 1.2 V core supply.
 ## Results
 
 Each figure names the run that made it. Every circuit figure comes from the schematic (no cell is
-drawn yet, and the model serves only the logic bench and the weight study so far). "CI" is .ci/run
-on a clean clone of d066685, whose cells and benches are those of this tree: 59.6 minutes on 8
-cores and 446 core-minutes, SIGNOFF OPEN with 20 of 25 rows met. What is not met or not measured
-stands in signoff/pending with its reason.
+drawn yet, and the model serves only the logic bench and the weight study so far). "CI" below is
+.ci/run on a clean clone of a374f24, whose cells and benches are those of this tree: 65.0 minutes
+on 8 cores and 480 core-minutes, 19 of 25 rows met; it ended SIGNOFF FAIL because the modulator's
+nominal run at ff_hot, +0.25, stopped on "timestep too small", which now stands in signoff/pending.
+"CI of d066685" marks rows of cells that a374f24 did not change, as printed by that earlier run.
+What is not met or not measured stands in signoff/pending with its reason.
 
 | row (specification) | limit | figure | source | run |
 |---|---|---|---|---|
-| density error at +0.25 / -0.25 | at most 1 %FS | 0.09 / 0.05 (tt), 0.0875 / 0.0575 (ss_cold), 0.1 / 0.07 (ff_hot) %FS | schematic | CI |
-| density error, 4 mismatch seeds at tt | at most 1 %FS | 0.0975 to 0.8775 %FS, all 8 runs finished | schematic | CI |
-| density error at -0.1937, 0.0619 and 0.1843, tt (own row) | at most 1 %FS | 0.035, 0.035, 0.0725 %FS | schematic | CI |
-| rms swing of V1 / V2 at -0.25, tt | (printed) | 0.146 / 0.130 V | schematic | CI |
-| whole circuit, conversion after calibration | at most 1 %FS | 0.002 (tt), 0.088 (ss_cold), 0.044 (ff_hot) %FS over 400 clocks | schematic and logic | CI |
-| supply current while converting, tt | at most 320 uA | 204.9 uA | schematic and logic | CI |
+| density error at +0.25 / -0.25 | at most 1 %FS | 0.095 / 0.0475 (tt, `signoff sim signoff/rontemp.toml modulator --corner tt --samples 0` on a374f24's cells); ff_hot +0.25 stopped in CI | schematic | CI, and the run named |
+| density error, 4 mismatch seeds at tt | at most 1 %FS | all 8 runs finished and met it in CI (figures in its report) | schematic | CI |
+| density error at -0.1937, 0.0619 and 0.1843, tt (own row) | at most 1 %FS | 0.04, 0.0425, 0.0775 %FS | schematic | the tt run named above |
+| rms swing of V1 / V2 at -0.25, tt | (printed) | 0.146 / 0.131 V | schematic | the tt run named above |
+| whole circuit, conversion after calibration | at most 1 %FS | 0.0021 (tt), 0.0876 (ss_cold), 0.0436 (ff_hot) %FS over 400 clocks | schematic and logic | CI |
+| supply current while converting, tt | at most 320 uA | 204.0 uA | schematic and logic | CI |
 | calibration cycles from reset release | at most 80 | 64.6 at each corner | schematic and logic | CI |
-| integrator gain error after calibration, 8 seeds at each corner | within 5 % | 1.75 (tt), 0.81 (ss_cold), 2.01 (ff_hot) % without mismatch; 0.25 to 6.87 % over the 19 seeds that gave a value (5.20 and 6.87 % at ff_hot seeds 4 and 7); 4 seeds stopped and 1 was misread | schematic and logic | CI |
-| retiming flip-flop's setup margin at 60 % duty, whole circuit (own figure) | (printed) | 9.08 (tt), 8.31 (ss_cold), 4.59 (ff_hot) ns | schematic and logic | CI |
-| decision time from the falling edge at 0.2 uA beyond offset, replica's load, 40 and 60 % duty, 8 seeds at each corner | at most 31 ns | 7.53 to 10.87 ns | schematic | CI |
-| setup margin at 60 % duty, decision bench, 8 seeds at each corner (own row) | at least 0 | 13.80 to 17.01 ns | schematic | CI |
+| integrator gain error after calibration, 8 seeds at each corner | within 5 % | 1.55 (tt), 0.42 (ss_cold), 1.91 (ff_hot) % without mismatch; 0.18 to 6.94 % over all 24 seeds, every run finished (6.94 % at ff_hot seed 7, its first search clipped at code 31) | schematic and logic | CI |
+| retiming flip-flop's setup margin at 60 % duty, whole circuit (own figure) | (printed) | 11.96 (tt), 9.43 (ss_cold), 10.61 (ff_hot) ns | schematic and logic | CI |
+| decision time from the falling edge at 0.2 uA beyond offset, replica's load, 40 and 60 % duty, 8 seeds at each corner | at most 31 ns | 7.45 to 11.77 ns, all 24 runs finished | schematic | CI |
+| setup margin at 60 % duty, decision bench, 8 seeds at each corner (own row) | at least 0 | met at every corner and seed in CI; 15.41 to 16.04 ns over the 8 tt seeds (`signoff sim signoff/rontemp.toml decision --corner tt --samples 8` on a374f24's cells) | schematic | CI, and the run named |
 | comparator offset with the replica's load, 8 seeds at each corner | (reported) | -0.705 to +0.525 uA, -10.1 to +7.5 trim codes | schematic | CI |
-| smallest phase margin (front end and common-mode loops) | at least 45 deg | 57.2 to 60.3 deg over the three corners | schematic | CI |
-| front end start-up | at most 10 us | 1.99 to 2.89 us over the three corners | schematic | CI |
-| largest npn13G2 collector-emitter voltage, tt | 1.5 V | 0.73 V | schematic | CI |
-| unit gm drift over -40 to 125 C (own row, printed) | | 0.46 to 0.50 % over the three corners | schematic | CI |
-| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 0.364 to 0.413 % over the three corners | schematic | CI |
-| trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 3.43 to 27.96 over the three corners | schematic | CI |
-| replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0065 to 1.0115 over the three corners | schematic | CI |
-| calibration logic bench around the loop model, 40 and 60 % duty | 0 failures | 0 | model and logic | CI |
-| calibration logic bench, codes 2 and 29 with 0.4 uA of offset (own row) | 0 failures | 8 | model and logic | CI |
-| outputs of the calibration logic unknown after reset | 0 | 0 of 14 | logic | CI |
-| worst setup / hold slack of the calibration logic, routed, slow and fast corners with a 5 % derate | at least 0 | 5.857 / 0.257 ns | logic | CI |
-| routing violations of the calibration logic | 0 | 0 | logic | CI |
+| smallest phase margin (front end and common-mode loops) | at least 45 deg | 57.2 to 60.3 deg over the three corners | schematic | CI of d066685 |
+| front end start-up | at most 10 us | 1.99 to 2.89 us over the three corners | schematic | CI of d066685 |
+| largest npn13G2 collector-emitter voltage, tt | 1.5 V | 0.73 V | schematic | CI of d066685 |
+| unit gm drift over -40 to 125 C (own row, printed) | | 0.46 to 0.50 % over the three corners | schematic | CI of d066685 |
+| integrator gain error over -40 to 125 C with the code stored at another temperature (own row) | at most 0.5 % | 0.364 to 0.413 % over the three corners | schematic | CI of d066685 |
+| trim codes needed over -40 to 125 C (own rows) | 2 to 29 | 3.43 to 27.96 over the three corners | schematic | CI of d066685 |
+| replica gain over integrator 1's at one code (own row) | 1.0 to 1.0145 | 1.0065 to 1.0115 over the three corners | schematic | CI of d066685 |
+| calibration logic bench around the loop model, 40 and 60 % duty | 0 failures | 0 | model and logic | CI of d066685 |
+| calibration logic bench, codes 2 and 29 with 0.4 uA of offset (own row) | 0 failures | 8 | model and logic | CI of d066685 |
+| outputs of the calibration logic unknown after reset | 0 | 0 of 14 | logic | CI of d066685 |
+| worst setup / hold slack of the calibration logic, routed, slow and fast corners with a 5 % derate | at least 0 | 5.857 / 0.257 ns | logic | CI of d066685 |
+| routing violations of the calibration logic | 0 | 0 | logic | CI of d066685 |
 
 The front end's own ratio d = (I_P - I_C)/(I_P + I_C) runs from -0.209 at -40 C through -0.029
 at 27 C to +0.207 at 125 C (tt process, from an operating-point sweep of the front end with its
@@ -130,11 +132,11 @@ the comparator's weights (about 12 uA more); the measured total is the system de
 |---|---|---|---|
 | front end | 30 uA | 34.9 uA of its own, 38.9 uA more delivered as bias | 16 % over, 3.7 uA of it for the quad cells' bias law (doc/failures/vcvcc-gain-curvature.md) |
 | both integrators with their seven converters | 80 uA | 60.5 uA from vdd plus 10.2 uA of front-end bias into the integrators and 18.6 uA into the converters, 89 uA in all | 12 % over; the converters' bias law (doc/failures/vcvcc-gain-curvature.md) sets it |
-| comparator | 25 uA | 17.5 uA of its own with the clock-edge phases (decision bench at tt, replica open; 14.8 to 20.4 uA over the corners and seeds of CI) | met |
+| comparator | 25 uA | 19.0 to 20.7 uA of its own over the 8 tt seeds of the decision bench on a374f24's cells, replica open | met |
 | feedback switch | 15 uA | 5.2 uA plus 5 uA of bias (decision bench at tt) | met |
 | replica | 20 uA, off while converting | 0.1 uA while converting; about 65 uA while calibrating | over while calibrating (its quad cell and integrator run at full bias) |
 | level shifters | 5 uA | 6.2 uA | 24 % over, switching current of the clock path |
-| total | 155 uA planned, 320 uA limit | 204.9 uA (system deck at tt, CI of d066685; the rows above are from the earlier run) | within the limit |
+| total | 155 uA planned, 320 uA limit | 204.0 uA (system deck at tt, CI of a374f24; the rows above are from earlier runs) | within the limit |
 
 ## Set-up
 
