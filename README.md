@@ -69,9 +69,29 @@ What is not met or not measured stands in signoff/pending with its reason.
 | worst setup / hold slack of the calibration logic, routed, slow and fast corners with a 5 % derate | at least 0 | 5.857 / 0.257 ns | logic | CI of d066685 |
 | routing violations of the calibration logic | 0 | 0 | logic | CI of d066685 |
 
+## Reading the temperature
+
 The front end's own ratio d = (I_P - I_C)/(I_P + I_C) runs from -0.209 at -40 C through -0.029
 at 27 C to +0.207 at 125 C (tt process, from an operating-point sweep of the front end with its
-bench loads, made on the first cut).
+bench loads, made on the first cut). The host reads the density as a temperature with a fixed
+curvature term:
+
+    T = A*X + B + c2*(X - X0)^2,    X = (1 + d)/2 = I_P/I_ref
+
+X is the share of ones in the bitstream. A and B are solved for each part from its two readings at
+the trim points, 25 and 85 C. c2 and X0 are constants of the design, the same for every part and
+used unchanged at every corner:
+
+| constant | value | from |
+|---|---|---|
+| c2 | 414 C | the parabola through the three points of the tt sweep above |
+| X0 | 0.4855 | X at 27 C in the same sweep |
+
+Another X0 only moves A and B and leaves the reading unchanged. A straight line in X through the
+two trim points is not enough to meet the specification's 2 C from -40 to 125 C. X bows with
+temperature, as the three points show, and by the same parabola such a line reads about 6 C low at
+-40 C. No bench of the project reads the density as a temperature yet, so the error that remains
+with the curvature term is not measured, and the row stands in signoff/pending.
 
 ## Calibration logic and loop model
 
